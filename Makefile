@@ -1,0 +1,34 @@
+CELLS := bias level_shifter input_stage summing output_stage cmfb
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLIST_DIR := build/netlist
+CONFIG := signoff/wisgm.toml
+BENCH ?= wake
+CORNER ?= tt
+
+.PHONY: all netlists sim signoff test clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(patsubst %,$(NETLIST_DIR)/%.spice,$(CELLS))
+
+$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ONE BENCH AT ONE CORNER
+sim: netlists
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# SEQUENCER FOR D_COSIM
+build/sim/wake_sequencer: rtl/wake_sequencer.sv
+	@mkdir -p build/sim
+	iverilog -g2012 -o $@ $<

@@ -1,0 +1,118 @@
+// Wake-up sequencer that releases the bias, then the CMFB, then the outputs, and raises ready.
+`timescale 1ns / 1ps
+
+module wake_sequencer #(
+  parameter int unsigned BIAS_CYCLES  = 9,  // bias_en to cmfb_en, at least
+  parameter int unsigned CMFB_CYCLES  = 4,  // cmfb_en to out_en
+  parameter int unsigned READY_CYCLES = 8   // out_en to ready
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  input  logic bias_ok,
+  output logic bias_en,
+  output logic cmfb_en,
+  output logic out_en,
+  output logic ready
+);
+
+  typedef enum logic [2:0] {
+    OFF,
+    BIAS,
+    CMFB,
+    OUTPUT,
+    READY,
+    DROP_OUTPUT,
+    DROP_CMFB
+  } state_t;
+
+  state_t state, state_next;
+  logic [3:0] count, count_next;
+  logic [1:0] en_sync, ok_sync;
+  logic en_seen, ok_seen;
+
+  // SYNCHRONISERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_sync <= '0;
+      ok_sync <= '0;
+    end else begin
+      en_sync <= {en_sync[0], en};
+      ok_sync <= {ok_sync[0], bias_ok};
+    end
+  end
+
+  assign en_seen = en_sync[1];
+  assign ok_seen = ok_sync[1];
+
+  // NEXT STATE
+  always_comb begin
+    state_next = state;
+    count_next = (count == 4'hf) ? count : count + 4'd1;
+
+    case (state)
+      OFF: begin
+        count_next = '0;
+        if (en_seen) state_next = BIAS;
+      end
+
+      BIAS: begin
+        if (!en_seen) begin
+          state_next = OFF;
+        end else if (ok_seen && count >= 4'(BIAS_CYCLES - 1)) begin
+          state_next = CMFB;
+          count_next = '0;
+        end
+      end
+
+      CMFB: begin
+        if (!en_seen || !ok_seen) begin
+          state_next = DROP_CMFB;
+        end else if (count >= 4'(CMFB_CYCLES - 1)) begin
+          state_next = OUTPUT;
+          count_next = '0;
+        end
+      end
+
+      OUTPUT: begin
+        if (!en_seen || !ok_seen) begin
+          state_next = DROP_OUTPUT;
+        end else if (count >= 4'(READY_CYCLES - 1)) begin
+          state_next = READY;
+        end
+      end
+
+      READY: begin
+        if (!en_seen || !ok_seen) state_next = DROP_OUTPUT;
+      end
+
+      DROP_OUTPUT: state_next = DROP_CMFB;
+
+      DROP_CMFB: state_next = OFF;
+
+      default: state_next = OFF;
+    endcase
+  end
+
+  // STATE AND OUTPUTS
+  // Outputs are registered from the next state so that no decode glitch reaches the shifters.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state   <= OFF;
+      count   <= '0;
+      bias_en <= 1'b0;
+      cmfb_en <= 1'b0;
+      out_en  <= 1'b0;
+      ready   <= 1'b0;
+    end else begin
+      state   <= state_next;
+      count   <= count_next;
+      bias_en <= state_next != OFF;
+      cmfb_en <= state_next == CMFB || state_next == OUTPUT || state_next == READY
+                 || state_next == DROP_OUTPUT;
+      out_en  <= state_next == OUTPUT || state_next == READY;
+      ready   <= state_next == READY;
+    end
+  end
+
+endmodule

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as source:
+            lines = [line.split() for line in source if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: too few lines")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise MeasurementError(f"{path}:{number}: {error}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number}: value is not finite")
+        for name, value in zip(header, values):
+            columns[name].append(value)
+    time = columns[header[0]]
+    if any(later <= earlier for earlier, later in zip(time, time[1:])):
+        raise MeasurementError(f"{path}: time does not increase")
+    return columns
+
+
+def crossing(time, values, level, rising, after=0.0):
+    """First time after `after` at which values cross level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] < after:
+            continue
+        before, now = values[index - 1], values[index]
+        if rising and before < level <= now or not rising and before > level >= now:
+            fraction = (level - before) / (now - before)
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    direction = "rising" if rising else "falling"
+    raise MeasurementError(f"no {direction} crossing of {level:g}")
+
+
+def final_value(time, values, window):
+    """Mean over the last `window` seconds of the record."""
+    end = time[-1]
+    tail = [value for stamp, value in zip(time, values) if stamp >= end - window]
+    if len(tail) < 2:
+        raise MeasurementError("too few points in the final window")
+    return sum(tail) / len(tail)
+
+
+def settle_time(time, values, start, final, tolerance, settled_before_start=False):
+    """Time from start until values stay within tolerance (a fraction) of final.
+
+    The record must end settled. A signal already settled at start is an error,
+    unless settled_before_start allows it, and then the time is zero.
+    """
+    if final == 0:
+        raise MeasurementError("final value is zero, so a relative band is undefined")
+    band = abs(final) * tolerance
+    if abs(values[-1] - final) > band:
+        raise MeasurementError("record does not end inside the band")
+    last_outside = None
+    for index in range(len(time) - 1, -1, -1):
+        if abs(values[index] - final) > band:
+            last_outside = index
+            break
+    if last_outside is None or time[last_outside] < start:
+        if settled_before_start:
+            return 0.0
+        raise MeasurementError("signal was inside the band before the start")
+    # interpolate the entry into the band between last_outside and the next point
+    before, after = values[last_outside], values[last_outside + 1]
+    edge = final + math.copysign(band, before - final)
+    fraction = (edge - before) / (after - before) if after != before else 0.0
+    entry = time[last_outside] + fraction * (time[last_outside + 1] - time[last_outside])
+    return entry - start
+
+
+def wake_figures(path):
+    """Figures of the wake bench from its record: settle, gain error and ready margin."""
+    columns = read_table(path, ["time", "vd", "en", "ready", "srcd"])
+    time = columns["time"]
+    logic_half = max(columns["en"]) / 2
+    if logic_half < 0.5:
+        raise MeasurementError("en never reaches a logic high")
+    start = crossing(time, columns["en"], logic_half, rising=True)
+    final = final_value(time, columns["vd"], 20e-9)
+    source = final_value(time, columns["srcd"], 20e-9)
+    settle = settle_time(time, columns["vd"], start, final, 0.005)
+    ready = crossing(time, columns["ready"], logic_half, rising=True, after=start)
+    gain_error = (abs(final / source) - 1.0) * 100.0
+    return {
+        "settle_ns": settle * 1e9,
+        "gain_error_pct": abs(gain_error),
+        "ready_margin_ns": (ready - start - settle) * 1e9,
+    }
+
+
+def startup_figures(path):
+    """Supply current within 5% of final, after bias_en and after a supply ramp."""
+    columns = read_table(path, ["time", "idd_enable", "idd_ramp", "bias_en", "vdd_ramp"])
+    time = columns["time"]
+    logic_half = max(columns["bias_en"]) / 2
+    enable = crossing(time, columns["bias_en"], logic_half, rising=True)
+    supply = columns["vdd_ramp"]
+    ramp_end = crossing(time, supply, 0.99 * supply[-1], rising=True)
+    after_enable = settle_time(time, columns["idd_enable"], enable,
+                               final_value(time, columns["idd_enable"], 50e-9), 0.05)
+    after_ramp = settle_time(time, columns["idd_ramp"], ramp_end,
+                             final_value(time, columns["idd_ramp"], 50e-9), 0.05,
+                             settled_before_start=True)
+    return {
+        "settle_ns": max(after_enable, after_ramp) * 1e9,
+        "enable_settle_ns": after_enable * 1e9,
+        "ramp_settle_ns": after_ramp * 1e9,
+    }
+
+
+BENCHES = {"wake": wake_figures, "startup": startup_figures}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit("usage: settle.py wake|startup   (reads BENCH.dat in $SIGNOFF_DIR)")
+    bench = sys.argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[bench](os.path.join(folder, f"{bench}.dat"))
+    except MeasurementError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
