@@ -6,17 +6,22 @@ BENCH ?= wake
 CORNER ?= tt
 
 .PHONY: all netlists sim signoff test clean
+.SECONDARY:
 
 all: netlists
 
 # NETLISTS
 netlists: $(patsubst %,$(NETLIST_DIR)/%.spice,$(CELLS))
 
-$(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+# xschem writes the schematic netlist, then estimated wire loads are added to every net.
+$(NETLIST_DIR)/raw/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(NETLIST_DIR)/raw $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
-	  -o $(abspath $(NETLIST_DIR)) -N $*.spice $<
+	  -o $(abspath $(NETLIST_DIR)/raw) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+$(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/raw/%.spice tools/wire_loads.py
+	python3 tools/wire_loads.py $< $@
 
 # ONE BENCH AT ONE CORNER
 sim: netlists
