@@ -61,11 +61,12 @@ def final_value(time, values, window):
     return sum(tail) / len(tail)
 
 
-def settle_time(time, values, start, final, tolerance, settled_before_start=False):
+def settle_time(time, values, start, final, tolerance, settled_before_start=False, hold=0.0):
     """Time from start until values stay within tolerance (a fraction) of final.
 
-    The record must end settled. A signal already settled at start is an error,
-    unless settled_before_start allows it, and then the time is zero.
+    The record must end settled and stay inside the band for its last `hold`
+    seconds. A signal already settled at start is an error, unless
+    settled_before_start allows it, and then the time is zero.
     """
     if final == 0:
         raise MeasurementError("final value is zero, so a relative band is undefined")
@@ -86,6 +87,9 @@ def settle_time(time, values, start, final, tolerance, settled_before_start=Fals
     edge = final + math.copysign(band, before - final)
     fraction = (edge - before) / (after - before) if after != before else 0.0
     entry = time[last_outside] + fraction * (time[last_outside + 1] - time[last_outside])
+    # An oscillation about its own mean can end on a sample inside the band.
+    if time[-1] - entry < hold:
+        raise MeasurementError(f"record is not settled over its last {hold:g} s")
     return entry - start
 
 
@@ -99,7 +103,7 @@ def wake_figures(path):
     start = crossing(time, columns["en"], logic_half, rising=True)
     final = final_value(time, columns["vd"], 20e-9)
     source = final_value(time, columns["srcd"], 20e-9)
-    settle = settle_time(time, columns["vd"], start, final, 0.005)
+    settle = settle_time(time, columns["vd"], start, final, 0.005, hold=20e-9)
     ready = crossing(time, columns["ready"], logic_half, rising=True, after=start)
     gain_error = (abs(final / source) - 1.0) * 100.0
     return {
@@ -118,10 +122,11 @@ def startup_figures(path):
     supply = columns["vdd_ramp"]
     ramp_end = crossing(time, supply, 0.99 * supply[-1], rising=True)
     after_enable = settle_time(time, columns["idd_enable"], enable,
-                               final_value(time, columns["idd_enable"], 50e-9), 0.05)
+                               final_value(time, columns["idd_enable"], 50e-9), 0.05,
+                               hold=50e-9)
     after_ramp = settle_time(time, columns["idd_ramp"], ramp_end,
                              final_value(time, columns["idd_ramp"], 50e-9), 0.05,
-                             settled_before_start=True)
+                             settled_before_start=True, hold=50e-9)
     return {
         "settle_ns": max(after_enable, after_ramp) * 1e9,
         "enable_settle_ns": after_enable * 1e9,

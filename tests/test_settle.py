@@ -1,0 +1,166 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+TOOLS = Path(__file__).resolve().parent.parent / "tools"
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(TOOLS))
+
+import settle  # noqa: E402
+from settle import MeasurementError  # noqa: E402
+
+STEP = 0.1e-9
+SETTLE_FACTOR = math.log(1 / 0.005)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    with open(path, "w") as target:
+        target.write(" ".join(f"{name:<16}" for name in names) + "\n")
+        for row in rows:
+            target.write(" ".join(f"{value: .8e}" for value in row) + "\n")
+
+
+def first_order(time, start, tau, initial, final):
+    return [initial if stamp < start else
+            final + (initial - final) * math.exp(-(stamp - start) / tau) for stamp in time]
+
+
+def logic_step(time, edge, high=1.8):
+    return [0.0 if stamp < edge else high for stamp in time]
+
+
+def wake_record(vd=None, end=800e-9):
+    time = [index * STEP for index in range(round(end / STEP) + 1)]
+    return {
+        "time": time,
+        "vd": vd(time) if vd else first_order(time, 40e-9, 5e-9, 0.0, 0.5),
+        "en": logic_step(time, 40e-9),
+        "ready": logic_step(time, 100e-9),
+        "srcd": [0.5] * len(time),
+    }
+
+
+def run_cli(folder, bench):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(TOOLS / "settle.py"), bench],
+                          env=environment, capture_output=True, text=True)
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("initial, final", [(0.0, 0.5), (1.0, 0.5), (0.0, -0.5)])
+def test_first_order_settles_in_tau_ln200(initial, final):
+    tau = 5e-9
+    time = [index * STEP for index in range(8001)]
+    values = first_order(time, 40e-9, tau, initial, final)
+    measured = settle.settle_time(time, values, 40e-9, final, 0.005)
+    assert measured == pytest.approx(tau * SETTLE_FACTOR, rel=0.02)
+
+
+def test_wake_figures(tmp_path):
+    record = wake_record(vd=lambda time: first_order(time, 40e-9, 5e-9, 0.0, -0.495))
+    write_table(tmp_path / "wake.dat", record)
+    figures = settle.wake_figures(tmp_path / "wake.dat")
+    settle_ns = 5 * SETTLE_FACTOR
+    assert figures["settle_ns"] == pytest.approx(settle_ns, rel=0.02)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, rel=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(60 - settle_ns, rel=0.02)
+
+
+def test_wake_record_written_by_ngspice():
+    # RC step with tau 2 ns, en at 10 ns and ready at 30 ns
+    figures = settle.wake_figures(CASES / "wake_rc.dat")
+    assert figures["settle_ns"] == pytest.approx(2 * SETTLE_FACTOR, rel=0.02)
+    assert figures["ready_margin_ns"] == pytest.approx(20 - 2 * SETTLE_FACTOR, rel=0.03)
+    assert figures["gain_error_pct"] < 0.01
+
+
+def test_wake_cli_prints_figures(tmp_path):
+    write_table(tmp_path / "wake.dat", wake_record())
+    result = run_cli(tmp_path, "wake")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(5 * SETTLE_FACTOR, rel=0.02)
+
+
+@pytest.mark.parametrize("tau_enable, tau_ramp", [(20e-9, 8e-9), (8e-9, 20e-9)])
+def test_startup_takes_the_slower_settling(tmp_path, tau_enable, tau_ramp):
+    time = [index * STEP for index in range(12001)]
+    ramp_end = 198e-9  # 0.99 of the 200 ns ramp
+    record = {
+        "time": time,
+        "idd_enable": first_order(time, 100e-9, tau_enable, 0.0, 1e-3),
+        "idd_ramp": first_order(time, ramp_end, tau_ramp, 0.0, 1e-3),
+        "bias_en": logic_step(time, 100e-9),
+        "vdd_ramp": [3.3 * min(stamp / 200e-9, 1.0) for stamp in time],
+    }
+    write_table(tmp_path / "startup.dat", record)
+    figures = settle.startup_figures(tmp_path / "startup.dat")
+    factor = math.log(1 / 0.05)
+    assert figures["enable_settle_ns"] == pytest.approx(tau_enable * factor * 1e9, rel=0.02)
+    assert figures["ramp_settle_ns"] == pytest.approx(tau_ramp * factor * 1e9, rel=0.02)
+    assert figures["settle_ns"] == pytest.approx(20 * factor, rel=0.02)
+
+
+# RECORDS THAT MUST FAIL
+
+def test_oscillation_never_settles(tmp_path):
+    # The record ends on a zero crossing of the ringing, so its last sample is in the band.
+    def ringing(time):
+        return [0.0 if stamp < 40e-9 else
+                0.5 + 0.05 * math.sin(2 * math.pi * (stamp - 40e-9) / 10e-9) for stamp in time]
+    record = wake_record(vd=ringing)
+    final = settle.final_value(record["time"], record["vd"], 20e-9)
+    assert abs(record["vd"][-1] - final) < 0.005 * final
+    write_table(tmp_path / "wake.dat", record)
+    with pytest.raises(MeasurementError):
+        settle.wake_figures(tmp_path / "wake.dat")
+    assert run_cli(tmp_path, "wake").returncode != 0
+
+
+def test_unsettled_wake_record_exits_nonzero(tmp_path):
+    record = wake_record(vd=lambda time: first_order(time, 40e-9, 1e-6, 0.0, 0.5))
+    write_table(tmp_path / "wake.dat", record)
+    with pytest.raises(MeasurementError):
+        settle.wake_figures(tmp_path / "wake.dat")
+    assert run_cli(tmp_path, "wake").returncode != 0
+
+
+def test_settled_before_start_is_an_error():
+    time = [index * STEP for index in range(1001)]
+    values = [0.5] * len(time)
+    with pytest.raises(MeasurementError):
+        settle.settle_time(time, values, 40e-9, 0.5, 0.005)
+    assert settle.settle_time(time, values, 40e-9, 0.5, 0.005, settled_before_start=True) == 0
+
+
+def garble(path, damage):
+    lines = path.read_text().splitlines()
+    if damage == "column":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    elif damage == "text":
+        lines[500] = lines[500].replace(lines[500].split()[1], "0.5x")
+    elif damage == "nan":
+        lines[500] = lines[500].replace(lines[500].split()[1], "nan")
+    elif damage == "short":
+        lines[500] = " ".join(lines[500].split()[:3])
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage", ["missing", "column", "text", "nan", "short"])
+def test_damaged_record_is_rejected(tmp_path, damage):
+    path = tmp_path / "wake.dat"
+    if damage != "missing":
+        write_table(path, wake_record())
+        garble(path, damage)
+    with pytest.raises(MeasurementError):
+        settle.wake_figures(path)
+    result = run_cli(tmp_path, "wake")
+    assert result.returncode != 0
+    assert result.stdout == ""
