@@ -45,6 +45,10 @@ xreplica_m1 amp_m replica_m1 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=
 xreplica_m2 replica_m1 replica_m2 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
 cblock_m replica_m2 src 1
 
+* OPERATING POINT
+* Without a starting point for the outputs the operating point can settle on a railed state.
+.nodeset v(outp)={vdd/2} v(outm)={vdd/2} v(amp_p)={vdd/2} v(amp_m)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -24,6 +24,10 @@ cinject_m inm test_m 1
 vtest_p test_p 0 dc 0 ac 0.5
 vtest_m test_m 0 dc 0 ac 0.5 180
 
+* OPERATING POINT
+* Without a starting point for the outputs the operating point can settle on a railed state.
+.nodeset v(outp)={vdd/2} v(outm)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale

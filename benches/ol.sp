@@ -26,6 +26,10 @@ esm srcm acm servo 0 -0.5
 xrsp srcp inp 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
 xrsm srcm inm 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
 
+* OPERATING POINT
+* Without a starting point for the outputs the operating point can settle on a railed state.
+.nodeset v(outp)={vdd/2} v(outm)={vdd/2}
+
 .control
 set num_threads=1
 set wr_singlescale
