@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim signoff test clean
+.PHONY: all netlists sim wake signoff test unit clean
 .SECONDARY:
 
 all: netlists
@@ -24,10 +24,24 @@ $(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/raw/%.spice tools/wire_loads.py
 	python3 tools/wire_loads.py $< $@
 
 # ONE BENCH AT ONE CORNER
-sim: netlists
+sim: netlists build/sim/wake_sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+# MAIN JOB
+# The whole circuit wakes from power-down and buffers 0.5 V differential at tt.
+wake:
+	$(MAKE) sim BENCH=wake CORNER=tt
+
+# TESTS
+# Tests of the measurement code, then the whole sign-off.
+test: unit signoff
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists build/sim/wake_sequencer
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 clean:
