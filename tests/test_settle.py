@@ -164,3 +164,46 @@ def test_damaged_record_is_rejected(tmp_path, damage):
     result = run_cli(tmp_path, "wake")
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# RAMP
+def ramp_record(ready_edge, settle_edge, end=3e-6):
+    time = [index * 1e-9 for index in range(round(end / 1e-9) + 1)]
+    return {
+        "time": time,
+        "vd": [0.4 if stamp < settle_edge else -0.5 for stamp in time],
+        "ready": logic_step(time, ready_edge),
+        "srcd": [0.5] * len(time),
+        "supply": [min(3.0, 1.0e6 * stamp) for stamp in time],
+    }
+
+
+def test_ramp_counts_time_with_ready_high_before_settling(tmp_path):
+    path = tmp_path / "ramp.dat"
+    write_table(path, ramp_record(ready_edge=1.0e-6, settle_edge=1.3e-6))
+    figures = settle.ramp_figures(path)
+    assert figures["unsettled_ns"] == pytest.approx(300, abs=2)
+    assert figures["ready_vdd_v"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_ramp_is_zero_when_the_output_settles_first(tmp_path):
+    path = tmp_path / "ramp.dat"
+    write_table(path, ramp_record(ready_edge=1.3e-6, settle_edge=1.0e-6))
+    assert settle.ramp_figures(path)["unsettled_ns"] == pytest.approx(0, abs=1e-9)
+
+
+def test_ramp_fails_when_ready_never_rises(tmp_path):
+    path = tmp_path / "ramp.dat"
+    record = ramp_record(ready_edge=1.0, settle_edge=1.0e-6)
+    write_table(path, record)
+    with pytest.raises(MeasurementError):
+        settle.ramp_figures(path)
+
+
+def test_ramp_fails_without_the_supply_column(tmp_path):
+    path = tmp_path / "ramp.dat"
+    record = ramp_record(ready_edge=1.0e-6, settle_edge=1.3e-6)
+    del record["supply"]
+    write_table(path, record)
+    with pytest.raises(MeasurementError):
+        settle.ramp_figures(path)

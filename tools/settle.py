@@ -134,12 +134,37 @@ def startup_figures(path):
     }
 
 
-BENCHES = {"wake": wake_figures, "startup": startup_figures}
+def ramp_figures(path):
+    """Time that ready is high while the output is outside 0.5% of final, on a supply ramp."""
+    columns = read_table(path, ["time", "vd", "ready", "srcd", "supply"])
+    time, vd, ready = columns["time"], columns["vd"], columns["ready"]
+    logic_half = max(ready) / 2
+    if logic_half < 0.5:
+        raise MeasurementError("ready never reaches a logic high")
+    rise = crossing(time, ready, logic_half, rising=True)
+    final = final_value(time, vd, 200e-9)
+    band = 0.005 * abs(final)
+    unsettled = 0.0
+    for index in range(1, len(time)):
+        high = ready[index - 1] > logic_half and ready[index] > logic_half
+        outside = abs(vd[index - 1] - final) > band or abs(vd[index] - final) > band
+        if high and outside:
+            unsettled += time[index] - time[index - 1]
+    supply = columns["supply"]
+    ready_supply = next(value for stamp, value in zip(time, supply) if stamp >= rise)
+    return {
+        "unsettled_ns": unsettled * 1e9,
+        "ready_vdd_v": ready_supply,
+        "gain_error_pct": abs(abs(final / final_value(time, columns["srcd"], 200e-9)) - 1.0) * 100.0,
+    }
+
+
+BENCHES = {"wake": wake_figures, "startup": startup_figures, "ramp": ramp_figures}
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit("usage: settle.py wake|startup   (reads BENCH.dat in $SIGNOFF_DIR)")
+        sys.exit("usage: settle.py wake|startup|ramp   (reads BENCH.dat in $SIGNOFF_DIR)")
     bench = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
