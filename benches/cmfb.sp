@@ -55,11 +55,13 @@ let ia_ua = ia_mid * 1e6
 let ib_ua = ib_mid * 1e6
 let gm_ms = slope_mid * 1e3
 let ia_max_ua = ia[length(ia) - 1] * 1e6
+let ib_max_ua = ib[0] * 1e6
 let idd_ua = own_mid * 1e6
 echo "ia_ua = $&ia_ua"
 echo "ib_ua = $&ib_ua"
 echo "gm_ms = $&gm_ms"
 echo "ia_max_ua = $&ia_max_ua"
+echo "ib_max_ua = $&ib_max_ua"
 echo "idd_ua = $&idd_ua"
 
 * EDGES OF THE VOCM RANGE
@@ -93,17 +95,19 @@ end
 alter vvocm dc = $&mid
 
 * HOLD, THEN POWER-DOWN
-* out_en falls at 0.5 us with the outputs 0.4 V above vocm, cmfb_en falls at 2 us.
-let drive_hold = mid + 0.4
-alter vcm dc = $&drive_hold
+* out_en falls at 0.5 us with the outputs at the bottom of their range, cmfb_en falls at 2 us.
+alter vcm dc = 0.2
 tran 10n 5u
 meas tran ia_hold avg i(via) from=1.5u to=2u
 meas tran ib_hold avg i(vib) from=1.5u to=2u
 meas tran ia_off avg i(via) from=4.5u to=5u
 meas tran ib_off avg i(vib) from=4.5u to=5u
+meas tran own_off avg i(vown) from=4.5u to=5u
 let hold_error_ua = abs(ia_hold - ib_hold) * 1e6
 let off_na = (abs(ia_off) + abs(ib_off)) * 1e9
+let idd_off_na = own_off * 1e9
 echo "hold_error_ua = $&hold_error_ua"
 echo "off_na = $&off_na"
+echo "idd_off_na = $&idd_off_na"
 .endc
 .end

@@ -28,26 +28,16 @@ xnet src src inp inm outp outm 0 gain_one_network
 vsrc src 0 0
 
 * LOOP BREAK
-* Both outputs are broken together and driven in common mode. The amplifier side keeps
-* a replica of the network load (2 pF, and 2 kOhm to the source through a DC block);
-* the CMFB sense load is left on the driven side only.
-lbreak_p amp_p outp 1g
-lbreak_m amp_m outm 1g
-cinject_p outp test 1
-cinject_m outm test 1
-vtest test 0 dc 0 ac 1
-creplica_p amp_p 0 2p
-creplica_m amp_m 0 2p
-xreplica_p1 amp_p replica_p1 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
-xreplica_p2 replica_p1 replica_p2 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
-cblock_p replica_p2 src 1
-xreplica_m1 amp_m replica_m1 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
-xreplica_m2 replica_m1 replica_m2 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
-cblock_m replica_m2 src 1
+* Tian's probe at both outputs, driven in common mode: the zero-volt sources close the loop for
+* DC, one AC run drives them and the other injects current into the output stages' side.
+vprobe_p outp amp_p dc 0 ac 0
+vprobe_m outm amp_m dc 0 ac 0
+iprobe_p 0 amp_p dc 0 ac 0
+iprobe_m 0 amp_m dc 0 ac 0
 
 * OPERATING POINT
 * Without a starting point for the outputs the operating point can settle on a railed state.
-.nodeset v(outp)={vdd/2} v(outm)={vdd/2} v(amp_p)={vdd/2} v(amp_m)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outm)={vdd/2}
 
 .control
 set num_threads=1
@@ -55,30 +45,64 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 * COMMON-MODE POINTS
-* Through both N-P transitions, 0.6 to 1.5 V and vdd-1.5 to vdd-0.6 V, and mid-supply
+* Mid-supply, then down through the lower N-P transition (1.5 to 0.6 V), then from mid-supply up
+* through the upper one (vdd-1.5 to vdd-0.6 V). Each operating point starts from the last one, so
+* the input common mode is walked in steps of at most 50 mV; a cold start can land on railed outputs.
 let top = vddc
-let cms = vector(15) * 0
+let mid = top / 2
+let vocm_now = mid
+let stride = 0.05
+let targets = vector(15) * 0
+let targets[0] = mid
 let step = 0
 while step < 7
-  let upper = step + 7
-  let cms[$&step] = 0.6 + step * 0.15
-  let cms[$&upper] = top - 1.5 + step * 0.15
+  let lower = step + 1
+  let upper = step + 8
+  let targets[$&lower] = 1.5 - step * 0.15
+  let targets[$&upper] = top - 1.5 + step * 0.15
   let step = step + 1
 end
-let cms[14] = top / 2
-let vocm_now = top / 2
+let here = mid
 let point = 0
 while point < 15
-  let cm_now = cms[$&point]
-  let source_now = 2 * cm_now - vocm_now
-  alter vsrc dc = $&source_now
-  op
+  let target = targets[$&point]
+  let moving = 1
+  while moving > 0
+    if target > here + stride
+      let here = here + stride
+    else
+      if target < here - stride
+        let here = here - stride
+      else
+        let here = target
+        let moving = 0
+      end
+    end
+    let source_now = 2 * here - vocm_now
+    alter vsrc dc = $&source_now
+    op
+    destroy all
+  end
+  alter vprobe_p ac = 1
+  alter vprobe_m ac = 1
+  alter iprobe_p ac = 0
+  alter iprobe_m ac = 0
   ac dec 10 1k 3e9
-  let cm = real(frequency) * 0 + cm_now
-  let loop_gain = -(v(amp_p) + v(amp_m)) / (v(outp) + v(outm))
+  set voltage_run = $curplot
+  let voltage_gain = -(v(amp_p) + v(amp_m)) / (v(outp) + v(outm))
+  alter vprobe_p ac = 0
+  alter vprobe_m ac = 0
+  alter iprobe_p ac = 1
+  alter iprobe_m ac = 1
+  ac dec 10 1k 3e9
+  let probe_current = -(i(vprobe_p) + i(vprobe_m)) / 2
+  let current_gain = (1 - probe_current) / probe_current
+  let loop_gain = ({$voltage_run}.voltage_gain * current_gain - 1) / ({$voltage_run}.voltage_gain + current_gain + 2)
+  let cm = real(frequency) * 0 + target
   let tre = real(loop_gain)
   let tim = imag(loop_gain)
   wrdata cmloop.dat cm tre tim
+  destroy all
   let point = point + 1
 end
 .endc

@@ -6,17 +6,17 @@ S {}
 E {}
 T {TOP FOLD SOURCES AND CASCODES} -20 190 0 0 0.3 0.3 {}
 T {14 units, with MTCP the whole tail plus a branch floor} 40 240 0 0 0.15 0.15 {}
-T {6 units on cmp, 3 times the CMFB current} 440 240 0 0 0.15 0.15 {}
+T {60 uA on cmp, 1.5 times IA. L 1 keeps the mirror pole above the CM crossover} 440 240 0 0 0.15 0.15 {}
 T {L 3 for gain at ff_hot} 840 240 0 0 0.15 0.15 {}
 T {FLOATING CURRENT SOURCES} -20 490 0 0 0.3 0.3 {}
 T {carries 0.2 of the branch} 40 540 0 0 0.15 0.15 {}
 T {BOTTOM FOLD SINKS AND CASCODES} -20 790 0 0 0.3 0.3 {}
 T {14 units} 40 840 0 0 0.15 0.15 {}
-T {6 units on cmn} 440 840 0 0 0.15 0.15 {}
+T {60 uA on cmn, 1.5 times IB, L 1} 440 840 0 0 0.15 0.15 {}
 T {wide: low saturation voltage under gn} 840 840 0 0 0.15 0.15 {}
 T {CMFB INPUT DIODES} -20 1090 0 0 0.3 0.3 {}
-T {2 units} 40 1140 0 0 0.15 0.15 {}
-T {2 units} 440 1140 0 0 0.15 0.15 {}
+T {40 uA at L 1} 40 1140 0 0 0.15 0.15 {}
+T {40 uA at L 1} 440 1140 0 0 0.15 0.15 {}
 T {CASCODE GATES} 780 1090 0 0 0.3 0.3 {}
 T {narrow: leaves the fold sources 0.1 V above saturation} 840 1140 0 0 0.15 0.15 {}
 T {narrow: leaves the fold sinks 0.15 V above saturation} 1640 1140 0 0 0.15 0.15 {}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 270 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l3 lab=ftp}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=MTCP W=60 L=2 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=MTCP W=30 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l6 lab=cmp}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l7 lab=ftp}
@@ -59,7 +59,7 @@ C {devices/lab_pin.sym} 1220 270 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=pb}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l15 lab=ftm}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 300 0 0 {name=MTCM W=60 L=2 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 300 0 0 {name=MTCM W=30 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l18 lab=cmp}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l19 lab=ftm}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l41 lab=fbp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 900 0 0 {name=MBCP W=24 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 900 0 0 {name=MBCP W=12 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l45 lab=fbp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l46 lab=cmn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l47 lab=vss}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1220 870 0 1 {name=l53 lab=fbm}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l54 lab=nb}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 900 0 0 {name=MBCM W=24 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 900 0 0 {name=MBCM W=12 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l57 lab=fbm}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l58 lab=cmn}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 lab=vss}
@@ -119,12 +119,12 @@ C {devices/lab_pin.sym} 2020 870 0 1 {name=l61 lab=gnm}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l62 lab=ncas}
 C {devices/lab_pin.sym} 2020 930 0 1 {name=l63 lab=fbm}
 C {devices/lab_pin.sym} 2020 900 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MCMP W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1200 0 0 {name=MCMP W=20 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=cmp}
 C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 lab=cmp}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MCMN W=8 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MCMN W=8 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 1 {name=l69 lab=cmn}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l70 lab=cmn}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l71 lab=vss}
