@@ -40,6 +40,8 @@ let unit_p = i(vmeas_p)
 meas tran final_n avg unit_n from=370n to=400n
 meas tran final_p avg unit_p from=370n to=400n
 meas tran idd_off avg i(vbias) from=50n to=95n
+meas tran idd_on avg i(vbias) from=370n to=400n
+meas tran ok_off max v(bias_ok) from=50n to=95n
 meas tran t_enable when v(en_core)=$&in_half rise=1
 let error_n = abs(unit_n / final_n - 1)
 let error_p = abs(unit_p / final_p - 1)
@@ -54,12 +56,14 @@ if t_p > settle
 end
 let settle_ns = (settle - t_enable) * 1e9
 let pd_na = abs(idd_off) * 1e9
+let idd_ua = abs(idd_on) * 1e6
 let ok_delay_ns = (t_ok - t_enable) * 1e9
-print v(nb)[length(nb) - 1] v(pb)[length(pb) - 1]
 echo "unit_ua = $&unit_ua"
 echo "unit_p_ua = $&unit_p_ua"
 echo "settle_ns = $&settle_ns"
 echo "pd_na = $&pd_na"
+echo "idd_ua = $&idd_ua"
+echo "ok_off_v = $&ok_off"
 echo "ok_delay_ns = $&ok_delay_ns"
 .endc
 .end

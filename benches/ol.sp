@@ -36,8 +36,12 @@ set wr_singlescale
 set wr_vecnames
 set appendwrite
 * COMMON-MODE POINTS
-* 0, 0.1 and 0.2 V, fifteen steps to vdd-0.2 V, then vdd-0.1 V and vdd
+* 0, 0.1 and 0.2 V, fifteen steps to vdd-0.2 V, then vdd-0.1 V and vdd. The points are taken from
+* mid-supply down, then up, and each operating point starts from the last one: the input common
+* mode is walked in steps of at most 50 mV, since a cold start can land on railed outputs.
 let top = vddc
+let mid = top / 2
+let stride = 0.05
 let cms = vector(20) * 0
 let cms[1] = 0.1
 let cms[2] = 0.2
@@ -49,16 +53,46 @@ end
 let cms[17] = top - 0.2
 let cms[18] = top - 0.1
 let cms[19] = top
+let targets = vector(20) * 0
+let slot = 0
+let step = 9
+while step >= 0
+  let targets[$&slot] = cms[$&step]
+  let slot = slot + 1
+  let step = step - 1
+end
+let step = 10
+while step < 20
+  let targets[$&slot] = cms[$&step]
+  let slot = slot + 1
+  let step = step + 1
+end
+let here = mid
 let point = 0
 while point < 20
-  let cm_now = cms[$&point]
-  alter vcm dc = $&cm_now
-  op
+  let target = targets[$&point]
+  let moving = 1
+  while moving > 0
+    if target > here + stride
+      let here = here + stride
+    else
+      if target < here - stride
+        let here = here - stride
+      else
+        let here = target
+        let moving = 0
+      end
+    end
+    alter vcm dc = $&here
+    op
+    destroy all
+  end
   ac dec 10 10 3e9
-  let cm = real(frequency) * 0 + cm_now
+  let cm = real(frequency) * 0 + target
   let hre = real(v(outp) - v(outm))
   let him = imag(v(outp) - v(outm))
   wrdata ol.dat cm hre him
+  destroy all
   let point = point + 1
 end
 .endc

@@ -1,39 +1,32 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
+v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-V {}
-S {}
-E {}
-L 4 -70 -60 70 -60 {}
-L 4 70 -60 70 60 {}
-L 4 70 60 -70 60 {}
-L 4 -70 60 -70 -60 {}
-L 4 -90 -40 -70 -40 {}
-B 5 -92.5 -42.5 -87.5 -37.5 {name=vdd dir=inout}
-T {vdd} -65 -46 0 0 0.15 0.15 {}
-L 4 -90 -20 -70 -20 {}
-B 5 -92.5 -22.5 -87.5 -17.5 {name=vccd dir=inout}
-T {vccd} -65 -26 0 0 0.15 0.15 {}
-L 4 -90 0 -70 0 {}
-B 5 -92.5 -2.5 -87.5 2.5 {name=vss dir=inout}
-T {vss} -65 -6 0 0 0.15 0.15 {}
-L 4 -90 20 -70 20 {}
-B 5 -92.5 17.5 -87.5 22.5 {name=en dir=in}
-T {en} -65 14 0 0 0.15 0.15 {}
-L 4 -90 40 -70 40 {}
-B 5 -92.5 37.5 -87.5 42.5 {name=enb dir=in}
-T {enb} -65 34 0 0 0.15 0.15 {}
-L 4 70 -40 90 -40 {}
-B 5 87.5 -42.5 92.5 -37.5 {name=nb dir=out}
-T {nb} 65 -46 0 1 0.15 0.15 {}
-L 4 70 -20 90 -20 {}
-B 5 87.5 -22.5 92.5 -17.5 {name=pb dir=out}
-T {pb} 65 -26 0 1 0.15 0.15 {}
-L 4 70 0 90 0 {}
-B 5 87.5 -2.5 92.5 2.5 {name=bias_ok dir=out}
-T {bias_ok} 65 -6 0 1 0.15 0.15 {}
-T {@symname} -65 65 0 0 0.2 0.2 {}
-T {@name} -65 -85 0 0 0.2 0.2 {}
+T {@symname} -36 -6 0 0 0.3 0.3 {}
+T {@name} 135 -72 0 0 0.2 0.2 {}
+P 4 5 130 -60 -130 -60 -130 60 130 60 130 -60 {}
+B 5 147.5 -52.5 152.5 -47.5 {name=vdd dir=inout}
+L 7 130 -50 150 -50 {}
+T {vdd} 125 -54 0 1 0.2 0.2 {}
+B 5 147.5 -32.5 152.5 -27.5 {name=vccd dir=inout}
+L 7 130 -30 150 -30 {}
+T {vccd} 125 -34 0 1 0.2 0.2 {}
+B 5 147.5 -12.5 152.5 -7.5 {name=vss dir=inout}
+L 7 130 -10 150 -10 {}
+T {vss} 125 -14 0 1 0.2 0.2 {}
+B 5 -152.5 -52.5 -147.5 -47.5 {name=en dir=in}
+L 4 -150 -50 -130 -50 {}
+T {en} -125 -54 0 0 0.2 0.2 {}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=enb dir=in}
+L 4 -150 -30 -130 -30 {}
+T {enb} -125 -34 0 0 0.2 0.2 {}
+B 5 147.5 7.5 152.5 12.5 {name=nb dir=out}
+L 4 130 10 150 10 {}
+T {nb} 125 6 0 1 0.2 0.2 {}
+B 5 147.5 27.5 152.5 32.5 {name=pb dir=out}
+L 4 130 30 150 30 {}
+T {pb} 125 26 0 1 0.2 0.2 {}
+B 5 147.5 47.5 152.5 52.5 {name=bias_ok dir=out}
+L 4 130 50 150 50 {}
+T {bias_ok} 125 46 0 1 0.2 0.2 {}

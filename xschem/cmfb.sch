@@ -20,7 +20,7 @@ T {8 N units, 80 uA} 840 540 0 0 0.15 0.15 {}
 T {IB MIRROR} -20 790 0 0 0.3 0.3 {}
 T {40 uA at L 1, to keep its pole out of the CM loop} 40 840 0 0 0.15 0.15 {}
 T {ENABLE} -20 1090 0 0 0.3 0.3 {}
-T {gate switches, no DC current} 40 1140 0 0 0.15 0.15 {}
+T {series switch: the tail gate stays on nb, so enabling takes no charge from the bias line} 40 1140 0 0 0.15 0.15 {}
 T {mirror to vdd, IB off} 840 1140 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
@@ -90,8 +90,8 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l40 lab=vocm}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l42 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MTAIL W=32 L=2 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l43 lab=tail}
-C {devices/lab_pin.sym} 780 600 0 0 {name=l44 lab=tail_gate}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l43 lab=tail_src}
+C {devices/lab_pin.sym} 780 600 0 0 {name=l44 lab=nb}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l46 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 900 0 0 {name=MDIODE W=20 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -104,16 +104,11 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l52 lab=mirror}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l53 lab=cmn}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MTPASS W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l55 lab=nb}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MTSW W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l55 lab=tail}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l56 lab=cmfb_en}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l57 lab=tail_gate}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l57 lab=tail_src}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l58 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MTOFF W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l59 lab=tail_gate}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l60 lab=cmfb_enb}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l61 lab=vss}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l62 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1200 0 0 {name=MMOFF W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l64 lab=cmfb_en}

@@ -1,9 +1,12 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {complement of in, vccd only} 40 -50 0 0 0.15 0.15 {}
+T {pull-downs win at ss, -20 C, vccd 1.60 V, vdd 3.6 V} 40 170 0 0 0.15 0.15 {}
+T {cross-coupled load, flips with NMOS W down to 2 at ss, -20 C, 1.60 V to 3.6 V} 40 390 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vccd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vdd}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=vss}
@@ -28,7 +31,6 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vccd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=inb}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vccd}
-T {complement of in, vccd only} 40 -50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2
 W=0.5
 L=0.15
@@ -65,7 +67,6 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l9 lab=outb}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l10 lab=in}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l12 lab=vss}
-T {pull-downs win at ss, -20 C, vccd 1.60 V, vdd 3.6 V} 40 170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 220 0 0 {name=M4
 W=4
 L=0.5
@@ -102,7 +103,6 @@ C {devices/lab_pin.sym} 20 410 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l18 lab=out}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l19 lab=outb}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l20 lab=vdd}
-T {cross-coupled load, flips with NMOS W down to 2 at ss, -20 C, 1.60 V to 3.6 V} 40 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 440 0 0 {name=M6
 W=1
 L=0.5

@@ -1,33 +1,26 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
+v {xschem version=3.4.7 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
-V {}
-S {}
-E {}
-L 4 -70 -50 70 -50 {}
-L 4 70 -50 70 50 {}
-L 4 70 50 -70 50 {}
-L 4 -70 50 -70 -50 {}
-L 4 -90 -30 -70 -30 {}
-B 5 -92.5 -32.5 -87.5 -27.5 {name=vccd dir=inout}
-T {vccd} -65 -36 0 0 0.15 0.15 {}
-L 4 -90 -10 -70 -10 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=vdd dir=inout}
-T {vdd} -65 -16 0 0 0.15 0.15 {}
-L 4 -90 10 -70 10 {}
-B 5 -92.5 7.5 -87.5 12.5 {name=vss dir=inout}
-T {vss} -65 4 0 0 0.15 0.15 {}
-L 4 -90 30 -70 30 {}
-B 5 -92.5 27.5 -87.5 32.5 {name=in dir=in}
-T {in} -65 24 0 0 0.15 0.15 {}
-L 4 70 -30 90 -30 {}
-B 5 87.5 -32.5 92.5 -27.5 {name=out dir=out}
-T {out} 65 -36 0 1 0.15 0.15 {}
-L 4 70 -10 90 -10 {}
-B 5 87.5 -12.5 92.5 -7.5 {name=outb dir=out}
-T {outb} 65 -16 0 1 0.15 0.15 {}
-T {@symname} -65 55 0 0 0.2 0.2 {}
-T {@name} -65 -75 0 0 0.2 0.2 {}
+T {@symname} -76.5 -6 0 0 0.3 0.3 {}
+T {@name} 135 -62 0 0 0.2 0.2 {}
+P 4 5 130 -50 -130 -50 -130 50 130 50 130 -50 {}
+B 5 147.5 -42.5 152.5 -37.5 {name=vccd dir=inout}
+L 7 130 -40 150 -40 {}
+T {vccd} 125 -44 0 1 0.2 0.2 {}
+B 5 147.5 -22.5 152.5 -17.5 {name=vdd dir=inout}
+L 7 130 -20 150 -20 {}
+T {vdd} 125 -24 0 1 0.2 0.2 {}
+B 5 147.5 -2.5 152.5 2.5 {name=vss dir=inout}
+L 7 130 0 150 0 {}
+T {vss} 125 -4 0 1 0.2 0.2 {}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=in dir=in}
+L 4 -150 -40 -130 -40 {}
+T {in} -125 -44 0 0 0.2 0.2 {}
+B 5 147.5 17.5 152.5 22.5 {name=out dir=out}
+L 4 130 20 150 20 {}
+T {out} 125 16 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=outb dir=out}
+L 4 130 40 150 40 {}
+T {outb} 125 36 0 1 0.2 0.2 {}

@@ -8,7 +8,7 @@ T {OUTPUT PAIR} -20 -110 0 0 0.3 0.3 {}
 T {2 mA into the network at VDD/2 overdrive} 40 -60 0 0 0.15 0.15 {}
 T {narrow: gn high enough for the bottom cascode} 440 -60 0 0 0.15 0.15 {}
 T {MILLER CAPACITORS, CASCODED} 780 -110 0 0 0.3 0.3 {}
-T {0.35 pF, with CCB 70 MHz at tt} 840 -60 0 0 0.15 0.15 {}
+T {0.23 pF, with CCB about 60 MHz at tt} 840 -60 0 0 0.15 0.15 {}
 T {CLASS-AB CONTROL} -20 190 0 0 0.3 0.3 {}
 T {4.5 times MDP2} 40 240 0 0 0.15 0.15 {}
 T {4.5 times MDN2} 440 240 0 0 0.15 0.15 {}
@@ -37,10 +37,10 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=out}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=gn}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CCT W=13 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CCT W=10.5 L=10.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l9 lab=out}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l10 lab=ft}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CCB W=13 L=13 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CCB W=10.5 L=10.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l11 lab=out}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l12 lab=fb}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MABP W=18 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
