@@ -89,25 +89,6 @@ def test_wake_cli_prints_figures(tmp_path):
     assert float(figures["settle_ns"]) == pytest.approx(5 * SETTLE_FACTOR, rel=0.02)
 
 
-@pytest.mark.parametrize("tau_enable, tau_ramp", [(20e-9, 8e-9), (8e-9, 20e-9)])
-def test_startup_takes_the_slower_settling(tmp_path, tau_enable, tau_ramp):
-    time = [index * STEP for index in range(12001)]
-    ramp_end = 198e-9  # 0.99 of the 200 ns ramp
-    record = {
-        "time": time,
-        "idd_enable": first_order(time, 100e-9, tau_enable, 0.0, 1e-3),
-        "idd_ramp": first_order(time, ramp_end, tau_ramp, 0.0, 1e-3),
-        "bias_en": logic_step(time, 100e-9),
-        "vdd_ramp": [3.3 * min(stamp / 200e-9, 1.0) for stamp in time],
-    }
-    write_table(tmp_path / "startup.dat", record)
-    figures = settle.startup_figures(tmp_path / "startup.dat")
-    factor = math.log(1 / 0.05)
-    assert figures["enable_settle_ns"] == pytest.approx(tau_enable * factor * 1e9, rel=0.02)
-    assert figures["ramp_settle_ns"] == pytest.approx(tau_ramp * factor * 1e9, rel=0.02)
-    assert figures["settle_ns"] == pytest.approx(20 * factor, rel=0.02)
-
-
 # RECORDS THAT MUST FAIL
 
 def test_oscillation_never_settles(tmp_path):

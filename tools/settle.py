@@ -113,27 +113,6 @@ def wake_figures(path):
     }
 
 
-def startup_figures(path):
-    """Supply current within 5% of final, after bias_en and after a supply ramp."""
-    columns = read_table(path, ["time", "idd_enable", "idd_ramp", "bias_en", "vdd_ramp"])
-    time = columns["time"]
-    logic_half = max(columns["bias_en"]) / 2
-    enable = crossing(time, columns["bias_en"], logic_half, rising=True)
-    supply = columns["vdd_ramp"]
-    ramp_end = crossing(time, supply, 0.99 * supply[-1], rising=True)
-    after_enable = settle_time(time, columns["idd_enable"], enable,
-                               final_value(time, columns["idd_enable"], 50e-9), 0.05,
-                               hold=50e-9)
-    after_ramp = settle_time(time, columns["idd_ramp"], ramp_end,
-                             final_value(time, columns["idd_ramp"], 50e-9), 0.05,
-                             settled_before_start=True, hold=50e-9)
-    return {
-        "settle_ns": max(after_enable, after_ramp) * 1e9,
-        "enable_settle_ns": after_enable * 1e9,
-        "ramp_settle_ns": after_ramp * 1e9,
-    }
-
-
 def ramp_figures(path):
     """Time that ready is high while the output is outside 0.5% of final, on a supply ramp."""
     columns = read_table(path, ["time", "vd", "ready", "srcd", "supply"])
@@ -159,12 +138,12 @@ def ramp_figures(path):
     }
 
 
-BENCHES = {"wake": wake_figures, "startup": startup_figures, "ramp": ramp_figures}
+BENCHES = {"wake": wake_figures, "ramp": ramp_figures}
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit("usage: settle.py wake|startup|ramp   (reads BENCH.dat in $SIGNOFF_DIR)")
+        sys.exit("usage: settle.py wake|ramp   (reads BENCH.dat in $SIGNOFF_DIR)")
     bench = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

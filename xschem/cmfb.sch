@@ -14,7 +14,7 @@ T {W 8 and 16 keep the switch pole above 700 MHz} 440 240 0 0 0.15 0.15 {}
 T {holds sense at vocm with out_en low, loaded by the pair gate only} 1640 240 0 0 0.15 0.15 {}
 T {ERROR AMPLIFIER} -20 490 0 0 0.3 0.3 {}
 T {NMOS pair, since a PMOS pair has no headroom for vocm 1.8 V at 3.0 V} -20 460 0 0 0.15 0.15 {}
-T {narrow: the CM loop crosses near 50 MHz, three times the input stage CM transconductance at DC} 40 540 0 0 0.15 0.15 {}
+T {W 6: the CM loop crosses at 35 to 52 MHz at tt with 48 deg; W 4 loses the CM loop at low CM, slow and hot} 40 540 0 0 0.15 0.15 {}
 T {sinks IA straight from cmp} 440 540 0 0 0.15 0.15 {}
 T {8 N units, 80 uA} 840 540 0 0 0.15 0.15 {}
 T {IB MIRROR} -20 790 0 0 0.3 0.3 {}
@@ -79,12 +79,12 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l31 lab=vocm}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l32 lab=out_en}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l33 lab=sense}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MSENSE W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MSENSE W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l35 lab=cmp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l36 lab=sense}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MREF W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MREF W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l40 lab=vocm}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail}
