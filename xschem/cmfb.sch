@@ -14,13 +14,17 @@ T {W 8 and 16 keep the switch pole above 700 MHz} 440 240 0 0 0.15 0.15 {}
 T {holds sense at vocm with out_en low, loaded by the pair gate only} 1640 240 0 0 0.15 0.15 {}
 T {ERROR AMPLIFIER} -20 490 0 0 0.3 0.3 {}
 T {NMOS pair, since a PMOS pair has no headroom for vocm 1.8 V at 3.0 V} -20 460 0 0 0.15 0.15 {}
-T {W 6: the CM loop crosses at 35 to 52 MHz at tt with 48 deg; W 4 loses the CM loop at low CM, slow and hot} 40 540 0 0 0.15 0.15 {}
+T {W 10 for Vgs headroom under vocm 1.5 V, slow and hot} 40 540 0 0 0.15 0.15 {}
 T {sinks IA straight from cmp} 440 540 0 0 0.15 0.15 {}
-T {8 N units, 80 uA} 840 540 0 0 0.15 0.15 {}
+T {4 N units, 40 uA a side} 840 540 0 0 0.15 0.15 {}
+T {split tail, same as MTAILP} 1240 540 0 0 0.15 0.15 {}
+T {4 kOhm between the sources: gm falls to 0.6 without the Vgs rise that a narrower pair costs} 1640 540 0 0 0.15 0.15 {}
+T {A narrower pair lowers the CM loop crossover too, but its larger Vgs leaves the tail in triode at low input CM, slow and hot, and the outputs then latch low} -20 720 0 0 0.15 0.15 {}
 T {IB MIRROR} -20 790 0 0 0.3 0.3 {}
 T {40 uA at L 1, to keep its pole out of the CM loop} 40 840 0 0 0.15 0.15 {}
 T {ENABLE} -20 1090 0 0 0.3 0.3 {}
 T {series switch: the tail gate stays on nb, so enabling takes no charge from the bias line} 40 1140 0 0 0.15 0.15 {}
+T {second half of the tail switch} 440 1140 0 0 0.15 0.15 {}
 T {mirror to vdd, IB off} 840 1140 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
@@ -79,18 +83,18 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l31 lab=vocm}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l32 lab=out_en}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l33 lab=sense}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l34 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MSENSE W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MSENSE W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l35 lab=cmp}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l36 lab=sense}
-C {devices/lab_pin.sym} 20 630 0 1 {name=l37 lab=tail}
+C {devices/lab_pin.sym} 20 630 0 1 {name=l37 lab=tail_p}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l38 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MREF W=6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 600 0 0 {name=MREF W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 570 0 1 {name=l39 lab=mirror}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l40 lab=vocm}
-C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail}
+C {devices/lab_pin.sym} 420 630 0 1 {name=l41 lab=tail_m}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l42 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MTAIL W=32 L=2 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 570 0 1 {name=l43 lab=tail_src}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 600 0 0 {name=MTAILP W=16 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l43 lab=tail_src_p}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l44 lab=nb}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l46 lab=vss}
@@ -104,13 +108,27 @@ C {devices/lab_pin.sym} 420 870 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l52 lab=mirror}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l53 lab=cmn}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l54 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MTSW W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l55 lab=tail}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1200 0 0 {name=MTSWP W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l55 lab=tail_p}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l56 lab=cmfb_en}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l57 lab=tail_src}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l57 lab=tail_src_p}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l58 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1200 0 0 {name=MMOFF W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l63 lab=vdd}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l64 lab=cmfb_en}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l65 lab=mirror}
 C {devices/lab_pin.sym} 820 1200 0 1 {name=l66 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 600 0 0 {name=MTAILM W=16 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 570 0 1 {name=l67 lab=tail_src_m}
+C {devices/lab_pin.sym} 1180 600 0 0 {name=l68 lab=nb}
+C {devices/lab_pin.sym} 1220 630 0 1 {name=l69 lab=vss}
+C {devices/lab_pin.sym} 1220 600 0 1 {name=l70 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1600 600 0 0 {name=RDEG W=0.69 L=8.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 570 0 1 {name=l71 lab=tail_p}
+C {devices/lab_pin.sym} 1600 630 0 1 {name=l72 lab=tail_m}
+C {devices/lab_pin.sym} 1580 600 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1200 0 0 {name=MTSWM W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l74 lab=tail_m}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l75 lab=cmfb_en}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l76 lab=tail_src_m}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l77 lab=vss}
