@@ -5,24 +5,24 @@ V {}
 S {}
 E {}
 T {TOP FOLD SOURCES AND CASCODES} -20 190 0 0 0.3 0.3 {}
-T {14 units, with MTCP the whole tail plus a branch floor} 40 240 0 0 0.15 0.15 {}
-T {60 uA on cmp, 1.5 times IA. L 1 keeps the mirror pole above the CM crossover} 440 240 0 0 0.15 0.15 {}
+T {14 units, with MTCP the whole tail plus a branch floor. L 3 halves the gds at the unit W/L of MTCP} 40 240 0 0 0.15 0.15 {}
+T {60 uA on cmp, 1.5 times IA. L 1 keeps the mirror pole above the CM crossover. At L 2, with MBCP at L 2 too, the CM loop keeps only 39 deg at tt} 440 240 0 0 0.15 0.15 {}
 T {L 3 for gain at ff_hot} 840 240 0 0 0.15 0.15 {}
 T {FLOATING CURRENT SOURCES} -20 490 0 0 0.3 0.3 {}
 T {carries 0.2 of the branch} 40 540 0 0 0.15 0.15 {}
 T {BOTTOM FOLD SINKS AND CASCODES} -20 790 0 0 0.3 0.3 {}
 T {14 units} 40 840 0 0 0.15 0.15 {}
-T {60 uA on cmn, 1.5 times IB, L 1} 440 840 0 0 0.15 0.15 {}
+T {60 uA on cmn, 1.5 times IB. L 2, the unit of MBFP, still leaves the CM loop 49 deg at tt} 440 840 0 0 0.15 0.15 {}
 T {wide: low saturation voltage under gn} 840 840 0 0 0.15 0.15 {}
 T {CMFB INPUT DIODES} -20 1090 0 0 0.3 0.3 {}
 T {40 uA at L 1} 40 1140 0 0 0.15 0.15 {}
 T {40 uA at L 1} 440 1140 0 0 0.15 0.15 {}
 T {CASCODE GATES} 780 1090 0 0 0.3 0.3 {}
-T {narrow: leaves the fold sources 0.1 V above saturation} 840 1140 0 0 0.15 0.15 {}
+T {W 1.7 leaves the fold sources 0.15 V above saturation. Narrower raises the UGF spread past 1.2 at ss_cold} 840 1140 0 0 0.15 0.15 {}
 T {narrow: leaves the fold sinks 0.15 V above saturation} 1640 1140 0 0 0.15 0.15 {}
 T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 1390 0 0 0.3 0.3 {}
-T {output PMOS density} 40 1440 0 0 0.15 0.15 {}
-T {output NMOS density} 40 1740 0 0 0.15 0.15 {}
+T {output PMOS density, W 5.5 for 320 uA at tt and more second-stage gain} 40 1440 0 0 0.15 0.15 {}
+T {output NMOS density, W 1.3 for 330 uA at tt} 40 1740 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=nb}
@@ -39,7 +39,7 @@ C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=gpp}
 C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=gpm}
 C {devices/opin.sym} -400 20 0 0 {name=p15 lab=gnp}
 C {devices/opin.sym} -400 50 0 0 {name=p16 lab=gnm}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MTFP W=140 L=2 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MTFP W=210 L=3 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l3 lab=ftp}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l9 lab=ftp}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l10 lab=pcas}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l11 lab=gpp}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 300 0 0 {name=MTFM W=140 L=2 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 300 0 0 {name=MTFM W=210 L=3 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l14 lab=pb}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l15 lab=ftm}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 20 870 0 1 {name=l41 lab=fbp}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 900 0 0 {name=MBCP W=12 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 900 0 0 {name=MBCP W=24 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l45 lab=fbp}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l46 lab=cmn}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l47 lab=vss}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 1220 870 0 1 {name=l53 lab=fbm}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l54 lab=nb}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 900 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 900 0 0 {name=MBCM W=12 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 900 0 0 {name=MBCM W=24 L=2 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 1 {name=l57 lab=fbm}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=l58 lab=cmn}
 C {devices/lab_pin.sym} 1620 930 0 1 {name=l59 lab=vss}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 420 1170 0 1 {name=l69 lab=cmn}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l70 lab=cmn}
 C {devices/lab_pin.sym} 420 1230 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 420 1200 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1200 0 0 {name=MPCAS W=2 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1200 0 0 {name=MPCAS W=1.7 L=3 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l74 lab=pcas}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l75 lab=pcas}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2020 1170 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l86 lab=pb}
 C {devices/lab_pin.sym} 2020 1230 0 1 {name=l87 lab=ncas}
 C {devices/lab_pin.sym} 2020 1200 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=MFSP1 W=9 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l90 lab=fs1}
 C {devices/lab_pin.sym} 20 1530 0 1 {name=l91 lab=fs1}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1620 1470 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1580 1500 0 0 {name=l106 lab=en}
 C {devices/lab_pin.sym} 1620 1530 0 1 {name=l107 lab=fsp}
 C {devices/lab_pin.sym} 1620 1500 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MFSN1 W=2.2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1800 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1770 0 1 {name=l109 lab=fn1}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l110 lab=fn1}
 C {devices/lab_pin.sym} 20 1830 0 1 {name=l111 lab=vss}
