@@ -18,33 +18,35 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - Covered by
    * - DR1
      - Fold sinks of 120 uA against a 160 uA tail: a 0.5 V differential step cuts a cascode off and
-       rails its fold node; branch current swings 40 to 200 uA over common mode.
+       rails its fold node, and the branch current swings 40 to 200 uA over common mode.
      - High
-     - Each fold source carries 200 uA (14 fixed units and 6 units under the CMFB), the CMFB
-       correction is shared between top and bottom sources.
-     - ``wake`` (0.5 V differential step at tt); ``ol`` prints the UGF at every common mode.
-       The branch-current sweep and the step at 0.5 V and VDD-0.5 V are not built yet (pending).
+     - Each fold source carries the whole tail plus a floor (14 fixed units and 6 units under the
+       CMFB), and the CMFB correction is shared between top and bottom sources.
+     - ``wake`` (0.5 V differential step at vocm) and ``ol`` (UGF at every common mode) at every
+       corner. The branch-current sweep and the steps at 0.5 V and VDD-0.5 V are not built yet
+       (pending ``branch_current_sweep``, ``differential_steps``).
    * - DR2
      - With out_en low the output gates are pulled while the class-AB control and the floating
        source stay biased, a crowbar of about 1 mA at ff_hot.
      - High
-     - out_en switches the class-AB control and the floating source off locally on the same edge
-       as the gate pulls (``xschem/output_stage.sch``, ``xschem/summing.sch``).
-     - ``wake`` holds the state for 4 cycles before out_en; the state bench with drain currents
-       and output impedance is not built yet (pending).
+     - out_en switches the class-AB control and the floating source off locally on the same edge as
+       the gate pulls (``xschem/output_stage.sch``, ``xschem/summing.sch``).
+     - ``hold`` at every corner: output current below 1 uA before and after a 0.2 V source step,
+       and output impedance above 100 kOhm (project rows ``hold_output_current``,
+       ``hold_output_impedance``).
    * - DR3
      - At ss_cold the headroom line pushed the pairs toward weak inversion, and the N pair's body
        effect raised gm at the N end.
      - High
-     - Zener voltage budgeted against VDD less the zener's drop; input pairs and replicas tied to
-       their own tails in isolated wells.
-     - ``gm`` at every corner. The printout of zener current and tail margin at each step is not
-       built yet (pending).
+     - Zener voltage budgeted against VDD less the zener's drop, pairs at L = 2 um for strong
+       inversion at ss_cold, pairs and replicas tied to their own tails in isolated wells.
+     - ``gm`` at every corner. The printout of zener current, overdrive and tail margin at each
+       step is not built yet (pending ``zener_margin_printout``).
    * - DR4
-     - The level shifter at vccd 1.60 V with vdd 3.6 V, slow and cold, was never run; the
+     - The level shifter at vccd 1.60 V with vdd 3.6 V, slow and cold, was never run, and the
        whole-circuit bench drove the shifters from a bridge.
      - High
-     - Project row ``shifter_high_vdd`` at ss_cold with vdd 3.6 V; every whole-circuit bench drives
+     - Project row ``shifter_high_vdd`` at ss_cold with vdd 3.6 V. Every whole-circuit bench drives
        the enables through a kit ``sky130_fd_sc_hd__buf_2`` on vccd.
      - ``shifter`` in every sign-off run.
    * - DR5
@@ -52,49 +54,56 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - Medium
      - out_en to ready 8 cycles, bias_en to cmfb_en 9 cycles (``rtl/wake_sequencer.sv``).
      - Project row ``ready_margin`` (wake.ready_margin_ns of 0 or more) at every corner. The
-       sequencer-bench assertion is not built yet (pending).
+       sequencer-bench assertion is not built yet (pending ``sequencer_bench``).
    * - DR6
      - The bias could not charge its gate lines within 150 ns at ss_cold.
      - Medium
-     - Start-up charge boost on the bias lines.
-     - ``startup`` at every corner.
+     - Start-up charge boost on both gate lines, fading as each line reaches its copy.
+     - ``startup`` at every corner, timed from the vccd side of bias_en, every tail current.
    * - DR7
      - On a supply ramp with en high the sequencer raised ready before vdd could run the amplifier.
      - Medium
      - bias_ok, down-shifted to vccd; the sequencer waits for it and powers down when it falls.
-     - ``startup`` (100 ns ramp). The 10 us ramps with the sequencer are a recorded make target,
-       not built yet (pending).
+     - ``startup`` (100 ns ramp, bias currents), ``ramp`` (whole circuit with the sequencer, 40 us
+       ramp, project row ``ramp_ready``) and ``bias_ramp`` at every corner. The 100 ns and 10 us
+       whole-circuit ramps are not built yet (pending ``supply_ramp_runs``).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
        only at the CMFB output hides it.
      - Medium
-     - CMFB loop transconductance above the input stage's common-mode transconductance; ``cmloop``
-       breaks both outputs together inside the gain-one network.
-     - ``cmloop`` through both transitions at every corner.
+     - CMFB loop transconductance above the input stage's CM transconductance, with its pair
+       degenerated rather than narrowed; ``cmloop`` breaks both outputs together inside the gain-
+       one network.
+     - ``cmloop`` through both transitions at every corner. The 50 mV source-CM step transient is
+       not built yet (pending ``cm_step_transient``).
    * - DR9
      - At release the CMFB saw the source common mode and saturated.
      - Medium
-     - The CMFB output current is bounded by its tail; the post-release budget holds a CM slew.
-     - The wake at source CM 0 V and VDD is a recorded make target, not built yet (pending).
+     - The CMFB output current is bounded by its tail, and the post-release budget holds a CM slew.
+     - The wake at source CM 0 V and VDD is a make target not built yet (pending
+       ``wake_source_cm``).
    * - DR10
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.
      - Medium
      - Compare the step's own settling, timed from the step; the model has the loop's second pole.
-     - The model bench is not built yet (pending).
+     - The model bench is not built yet (pending ``model_bench``).
    * - DR11
      - CI time did not add up (320 CPU-minutes against 240).
      - Medium
-     - A CPU line for each bench; offset DC only; five THD periods.
-     - The whole sign-off timed on 8 cores, recorded in ``runs/``.
+     - A CPU line for each bench, offset DC only, five THD periods.
+     - The whole sign-off timed on 8 cores, recorded in ``runs/ci_time.md``.
    * - DR12
      - DC gain thin at ff_hot with L = 1 um fold sources.
      - Medium
-     - Fold sources and cascodes at L of 2 um or more.
-     - ``ol`` (gain from 0.2 V to VDD-0.2 V) at every corner.
+     - Top fold sources at L = 3 um, bottom fold sinks and their CMFB units at L = 2 um, cascodes
+       at L = 3 um. The six top CMFB units stay at L = 1 um, because at L = 2 um the common-mode
+       loop keeps only 39 degrees at tt.
+     - ``ol`` (gain from 0.2 V to VDD-0.2 V) at every corner. The gain misses at ss_hot and ff_hot
+       (pending ``wisgm:spec:dc_gain``), where the cascodes lose their headroom.
    * - DR13
      - Branch current swing moved the UGF by 8% through the output stage.
      - Medium
-     - DR1's branch limit; gm_ratio and the output stage's share budgeted separately.
+     - DR1's branch floor; gm_ratio and the output stage's share budgeted separately.
      - ``ol`` prints the UGF at every common mode; ``gm`` prints the input stage alone.
    * - DR14
      - Skewed corners tested nothing here.
@@ -104,5 +113,34 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
    * - DR15
      - The schematic gm row after the core is drawn.
      - Medium
-     - CI judges gm_ratio on the extracted core; the datasheet keeps the schematic figure with its run.
-     - The core is not drawn yet (pending).
+     - CI judges gm_ratio on the extracted core; the datasheet keeps the schematic figure with its
+       run.
+     - The core is not drawn yet (pending ``core_layout``).
+
+Second review
+-------------
+
+A second reading of the plan against the specification raised the case below after the first
+circuit existed. It was run on the circuit, and the table keeps it with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Slow VDD ramp (0 to 3.0 V in 1 ms) at ss_cold with en high and the clock running. A bias_ok
+       that only checks the reference current rises near 2 V, so ready rises about 300 us before
+       VDD reaches 3.0 V, where neither input pair works.
+     - High
+     - bias_ok also waits until a replica of the zener stack with a tail unit carries its current
+       with its sink saturated (``xschem/bias.sch``). bias_ok now rises at 2.57 to 2.69 V over the
+       corners.
+     - ``bias_ramp`` (project row ``bias_ok_supply``, 2.5 V or more, at every corner) and ``ramp``
+       (project row ``ramp_ready``, no time with ready high and the output unsettled) at every
+       corner. ``ramp_ready`` is met at tt, ss_cold and ff_cold. At ss_hot and ff_hot the output
+       settles 49 and 21 ns after ready (pending ``wisgm:spec:ramp_ready``).

@@ -37,3 +37,78 @@ Zener loop broken at the wrong side of the gate
   gate through 1 F. Moving the gate took its large capacitance off zx, which sets the loop's dominant
   pole, and the margin read 57 degrees at 490 MHz. The bench now uses Tian's probe at the cut, which
   keeps the gate load on zx, and reads 78 degrees at 150 MHz at tt.
+
+Common-mode loop margin of 35 degrees at tt
+  With the CMFB pair at W = 10 um the common-mode loop crossed at up to 74 MHz in the middle of
+  the input range, where both pairs conduct, and kept 35 degrees at tt. Narrowing the pair to
+  6 um brought the margin to 49 degrees, but a narrower pair has a larger gate-source voltage
+  under vocm (1.5 V at ss_hot) and leaves less room for its tail. At input common modes below
+  0.2 V, slow and hot, the gain-one loop then found an operating point with both outputs latched
+  near ground, and the loop bench read no loop gain. At 4 um the cmloop bench showed the same
+  state, with the tail node at 0.14 V. The pair is back
+  at 10 um, and its tail is split in two halves with 4 kOhm of res_high_po between the sources,
+  which lowers the pair's transconductance to about 0.6 without raising its gate-source voltage.
+  With the present summing circuit the margin is 46 to 55 degrees over the corners.
+
+Start-up bench post script outlived its record
+  The startup deck was changed to measure its own settling times with ``meas`` and no longer
+  wrote ``startup.dat``, but the configuration still ran the old post script on it, which could
+  only fail. The post script and its tests were removed with it.
+
+CM units near triode at low input common mode
+  At tt with the input common mode at 0.2 V, the bottom fold sinks and the CMFB-controlled units
+  sat within 0.1 V of saturation, because the N cascode gate was set by a diode too wide for the
+  branch current. The diode is now 1.2 um wide at L = 4 um, which leaves the sinks about 0.25 V
+  above saturation at tt.
+
+Open-loop gain short at tt
+  The first complete circuit had 64.1 dB of DC gain at tt against the specification's 66 dB. The
+  fold node's resistance was set mostly by the fold sources at L = 2 um and by the six
+  CMFB-controlled units at L = 1 um, and the fold sources ran only 0.1 V above saturation. These
+  attempts did not hold the other rows (ol at tt, one bench at one corner each):
+
+  - Cascodes at L = 1 um and twice the width gave 69.4 dB at tt, but broke the rule of L of 2 um
+    or more, and the gain at ff_hot fell to 37 dB.
+  - Every fold unit at L of 2 um or more, the CMFB-controlled units included, gave 66.8 dB, but
+    the larger gates on the CMFB mirror nodes cut the common-mode loop's margin to between 8 and
+    26 degrees (with the CMFB pair of that time) and to 39 degrees with the present one.
+  - Top fold sources at L = 3 um with a narrower P cascode gate diode gave 65.5 to 65.8 dB, with
+    the UGF ratio at ss_cold pushed to 1.21.
+  - Wider and longer cascodes alone gave 61.6 to 65.6 dB, with the UGF ratio at tt above 1.2.
+
+  The fix combines four changes: top fold sources at 210/3 (half the output conductance at the
+  same unit W/L as the CMFB units), bottom CMFB units at L = 2 um, the P cascode gate diode at
+  1.7 um (0.15 V above saturation for the fold sources), and the output stage's quiescent current
+  raised by a quarter for more second-stage gain into the 1 kOhm load. The gain is now 68.3 dB at
+  tt. The top CMFB units stay at L = 1 um, because at L = 2 um the common-mode loop keeps only
+  39 degrees at tt.
+
+Gain at ff_hot
+  The constant-gm bias raises every current about 1.7 times at ff_hot, and the output PMOS then
+  needs only about 1 V of gate drive, which is all the room left for the top fold source and its
+  cascode. Both cascodes run in triode at ff_hot and the DC gain falls to 36.5 dB, which moves the
+  closed-loop gain error of the wake bench to 2.7%. Wider cascodes and cascode gate diodes gained
+  less than 1 dB. This stays open in ``signoff/pending``.
+
+Output not settled at ready on a slow ramp, slow and hot
+  With vdd ramped over 40 us and en high, bias_ok rises near 2.7 V at ss_hot, and ready follows at
+  2.72 V. There the differential output overshoots by 5% after out_en and recovers slowly, so it enters the 0.5% band 49 ns after ready. In the wake bench at 3.0 V the
+  same step settles 52 ns before ready. A stack replica at half width raised the trip to 2.84 V
+  but still left 53 ns, so the trip was kept. This stays open in ``signoff/pending``.
+
+Input pairs at L = 1 um lost the gm ratio at ff_hot
+  At ff_hot the constant-gm bias runs each pair near 8 Iref, and the 1 um pairs went into
+  velocity saturation at the ends of the input range while the middle, where both pairs share the
+  current, did not, so the gm ratio rose above 1.2. The pairs and their replicas are at L = 2 um,
+  which also keeps them in strong inversion at 2 Iref slow and cold.
+
+bias_ok dropped when the CMFB was enabled
+  The CMFB tail first took its enable on the gate, switching it between ground and nb. Each
+  cmfb_en edge then pulled charge from the nb line, the line check in the bias cell saw nb lag,
+  and bias_ok fell for a moment, which returns the sequencer to power-down. The tail gate now
+  stays on nb and a series switch in its drain takes the enable.
+
+Offset printed at three common modes under one name
+  The offset bench first printed its figure at each of three input common modes under the same
+  name, and every printed value is judged as a sample. The bench now prints each point under its
+  own name and the worst of the three as vos_mv.
