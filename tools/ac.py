@@ -4,7 +4,7 @@ import math
 import os
 import sys
 
-from settle import MeasurementError
+from settle import MeasurementError, parse_row
 
 
 def read_blocks(path, names):
@@ -29,15 +29,7 @@ def read_blocks(path, names):
             continue
         if header is None:
             raise MeasurementError(f"{path}:{number}: data before a header")
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
-        for name, value in zip(header, values):
+        for name, value in zip(header, parse_row(path, number, fields, len(header))):
             blocks[-1][name].append(value)
     if not blocks or any(len(block[header[0]]) < 3 for block in blocks):
         raise MeasurementError(f"{path}: no complete block")

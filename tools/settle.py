@@ -8,6 +8,19 @@ class MeasurementError(Exception):
     pass
 
 
+def parse_row(path, number, fields, width):
+    """Finite values of one data line, which must hold exactly width fields."""
+    if len(fields) != width:
+        raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {width}")
+    try:
+        values = [float(field) for field in fields]
+    except ValueError as error:
+        raise MeasurementError(f"{path}:{number}: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise MeasurementError(f"{path}:{number}: value is not finite")
+    return values
+
+
 def read_table(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -23,15 +36,7 @@ def read_table(path, names):
         raise MeasurementError(f"{path}: no column {', '.join(missing)}")
     columns = {name: [] for name in header}
     for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasurementError(f"{path}:{number}: {error}") from error
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number}: value is not finite")
-        for name, value in zip(header, values):
+        for name, value in zip(header, parse_row(path, number, fields, len(header))):
             columns[name].append(value)
     time = columns[header[0]]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
