@@ -11,3 +11,25 @@ machine with 8 cores, on 2026-12-25.
 The plan's budget is about 130 CPU-minutes and 20 minutes on 8 cores with the model bench, the
 drawn core's configuration and four faults, none of which is built yet. The slow supply ramp
 (`ramp`) is the longest single run, 86 s at tt.
+
+## Each bench at one corner
+
+`signoff sim signoff/wisgm.toml BENCH --corner ss_cold`, one ngspice thread a run, four runs at a
+time on the same machine, 2026-12-25. CPU time is the user time of the whole command.
+
+| Bench | CPU time | Plan's line |
+|---|---|---|
+| gm | 23 s | 30 s |
+| ol | 22 s | 2 min |
+| loop | 62 s | 2 min |
+| cmloop | 45 s | 90 s |
+| zener | 2 s | 30 s |
+| startup | 6 s | 1 min |
+| wake | 6 s | 3 min |
+| idd, pd | 2 s each | 1 min |
+| shifter | 2 s | 30 s |
+| offset, 30 samples | 61 s | 15 s a sample |
+| thd | 7 s | 2.5 min |
+| hold | 2 s | none |
+| bias_ramp | 4 s | none |
+| ramp | 84 s | none |
