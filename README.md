@@ -29,7 +29,8 @@ Every figure below is from the schematic netlists in ngspice, in the sign-off ru
 `runs/signoff.md` (run name `ci-2026-12-25`, `signoff run signoff/wisgm.toml` in CI). Nothing
 is from a model or an extracted layout yet. The tt column is the typical corner; the worst column
 is the worst over the row's own corners (every corner unless the row names fewer). Rows that are
-not met are listed with their reasons in `signoff/pending`.
+not met are listed with their reasons in `signoff/pending`. A blank tt cell marks a row that the
+specification or the design review states at another corner only.
 
 | Row | Limit | tt | Worst, corner | Status |
 |---|---|---|---|---|
@@ -113,3 +114,4 @@ bash .ci/run     # installs make, patch and pytest, then runs the test command, 
 - `doc/design_review.rst`: the plan's review findings and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
+- `runs/`: the recorded sign-off run and CI time
