@@ -8,6 +8,10 @@ machine with 8 cores, on 2026-12-25.
 | Whole run, set-up, netlists, unit tests and `signoff run signoff/wisgm.toml` | 3 min 30 s | 21 min 6 s user |
 | Spec group of the sign-off (every bench at its corners) | 3 min 18 s | |
 
+A second run, `ci-2026-12-25b`, on commit 61fcbf0 after the measurement code's row parser was
+shared, took 3 min 19 s (19 min 54 s user), ended in SIGNOFF OPEN with the same 15 of 26 rows met,
+and wrote the same table to the last digit.
+
 The plan's budget is about 130 CPU-minutes and 20 minutes on 8 cores with the model bench, the
 drawn core's configuration and four faults, none of which is built yet. The slow supply ramp
 (`ramp`) is the longest single run, 86 s at tt.
