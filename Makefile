@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim wake signoff test unit clean
+.PHONY: all netlists sim wake signoff test unit crossings clean
 .SECONDARY:
 
 all: netlists
@@ -43,6 +43,11 @@ signoff: netlists build/sim/wake_sequencer
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+crossings: netlists build/sim/wake_sequencer
+	python3 tools/crossings.py
 
 clean:
 	rm -rf build
