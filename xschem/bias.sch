@@ -287,6 +287,18 @@ C {devices/lab_pin.sym} 820 3370 0 1 {name=l184 lab=zyb}
 C {devices/lab_pin.sym} 780 3400 0 0 {name=l185 lab=zy}
 C {devices/lab_pin.sym} 820 3430 0 1 {name=l186 lab=vss}
 C {devices/lab_pin.sym} 820 3400 0 1 {name=l187 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MZ12 W=0.7 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l236 lab=vdd}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l237 lab=pb}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l238 lab=zh}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l239 lab=vdd}
+T {0.07 unit more pull-up once the stack is up, 90 to 115 mV of supply hysteresis, because enabling the CMFB or the outputs kicks the lines and the check chattered near its trip on a slow ramp} 1240 3340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MZ13 W=0.42 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3370 0 1 {name=l240 lab=zh}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=l241 lab=zyb}
+C {devices/lab_pin.sym} 1620 3430 0 1 {name=l242 lab=zy}
+C {devices/lab_pin.sym} 1620 3400 0 1 {name=l243 lab=vdd}
+T {on while zyb is low} 1640 3340 0 0 0.15 0.15 {}
 T {BIAS_OK} -20 3790 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3900 0 0 {name=MG1 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3870 0 1 {name=l188 lab=vdd}
