@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim wake signoff test unit clean
+.PHONY: all netlists sim wake signoff test unit clean headroom
 .SECONDARY:
 
 all: netlists
@@ -46,6 +46,21 @@ signoff: netlists build/sim/wake_sequencer
 
 clean:
 	rm -rf build
+
+# OPERATING-POINT TABLE
+# Outside CI: every signal-path device in the gain-one loop at the worst corners, into doc/headroom.rst.
+RUNS_CONFIG := benches/runs.toml
+HEADROOM_SIM := signoff sim $(RUNS_CONFIG) headroom --schematic
+HEADROOM_RECORD = build/headroom/$(1)/spec/headroom/$(1)/headroom.csv
+
+headroom: netlists
+	$(HEADROOM_SIM) --corner ss_cold --out build/headroom/ss_cold
+	$(HEADROOM_SIM) --corner ss_hot --out build/headroom/ss_hot
+	$(HEADROOM_SIM) --corner ff_hot --out build/headroom/ff_hot
+	$(HEADROOM_SIM) --corner ff_hot --at vdd=3.0 --out build/headroom/ff_hot_vdd_3.0
+	python3 tools/headroom_table.py --reasons tools/headroom_reasons.toml --out doc/headroom.rst \
+	  --command '$(HEADROOM_SIM) --corner CORNER [--at vdd=3.0] --out build/headroom/RUN' \
+	  $(foreach run,ss_cold ss_hot ff_hot ff_hot_vdd_3.0,$(call HEADROOM_RECORD,$(run)))
 
 # SEQUENCER FOR D_COSIM
 build/sim/wake_sequencer: rtl/wake_sequencer.sv
