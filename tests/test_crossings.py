@@ -45,3 +45,16 @@ def test_garbled_figures_are_an_error():
 def test_empty_output_fails_every_bench():
     figures, errors, rows = crossings.parse_output("", ["gm", "ol"])
     assert set(errors) == {"gm", "ol"} and not figures and not rows
+
+
+def test_ranges_keep_both_ends():
+    text = "startup tt: settle_ns=66.786, final=9.5716e-05..0.00011072\n"
+    figures, errors, _ = crossings.parse_output(text, ["startup"])
+    assert figures["startup"]["final"] == (9.5716e-05, 0.00011072)
+    assert crossings._format(figures["startup"]["final"]) == "9.572e-05 to 0.0001107"
+
+
+def test_half_range_is_an_error():
+    text = "startup tt: settle_ns=66.786, final=9.5716e-05..\n"
+    figures, errors, _ = crossings.parse_output(text, ["startup"])
+    assert "startup" in errors

@@ -52,8 +52,8 @@ def parse_output(text, benches):
             continue
         body = match["body"]
         pairs = [item.split("=", 1) for item in body.split(", ")]
-        if all(len(pair) == 2 and _is_number(pair[1]) for pair in pairs):
-            figures[match["bench"]] = {name: float(value) for name, value in pairs}
+        if all(len(pair) == 2 and _is_figure(pair[1]) for pair in pairs):
+            figures[match["bench"]] = {name: _figure(value) for name, value in pairs}
         else:
             errors[match["bench"]] = body
     silent = [bench for bench in benches if bench not in figures and bench not in errors]
@@ -62,12 +62,26 @@ def parse_output(text, benches):
     return figures, errors, rows
 
 
-def _is_number(text):
+# A figure that a bench prints at several instants comes as its range, low..high.
+def _figure(text):
+    if ".." in text:
+        low, high = text.split("..", 1)
+        return (float(low), float(high))
+    return float(text)
+
+
+def _is_figure(text):
     try:
-        float(text)
+        _figure(text)
     except ValueError:
         return False
     return True
+
+
+def _format(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    return f"{value:.4g}"
 
 
 def run_crossing(name, corner, at, benches, cores):
@@ -96,7 +110,7 @@ def write_record(results, benches):
             if bench in errors:
                 lines.append(f"| {bench} | failed: {errors[bench]} |")
             else:
-                text = ", ".join(f"{key} = {value:.4g}" for key, value in figures[bench].items())
+                text = ", ".join(f"{key} = {_format(value)}" for key, value in figures[bench].items())
                 lines.append(f"| {bench} | {text} |")
         missed = [f"{row} {value} ({limit})" for row, (verdict, value, limit) in sorted(rows.items())
                   if verdict == "missed"]
