@@ -112,3 +112,13 @@ Offset printed at three common modes under one name
   The offset bench first printed its figure at each of three input common modes under the same
   name, and every printed value is judged as a sample. The bench now prints each point under its
   own name and the worst of the three as vos_mv.
+
+Level shifters undefined with vccd absent
+  With vdd up and vccd at 0 both inputs of each shifter's cross-coupled pair are off, so nothing
+  sets its state. In the supply-order bench the shifter outputs sat at 1.0 to 1.45 V, and at
+  ss_cold out_en's shifter resolved high. A series PMOS from vdd (W 0.42, L 20) with its gate on the
+  vccd-side input now pulls the inverted output up while that input is low, and a small NMOS keeper
+  on the true output, gated by the inverted output, holds it low. Both draw no current in
+  power-down, 80 to 170 nA while enabled, and the shifter delay at ss_cold with 3.6 V went from
+  1.71 to 2.13 ns. The supply-order bench now holds every enable below 0.02% of vdd until the
+  sequencer raises it.
