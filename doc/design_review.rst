@@ -144,3 +144,140 @@ circuit existed. It was run on the circuit, and the table keeps it with its fix.
        (project row ``ramp_ready``, no time with ready high and the output unsettled) at every
        corner. ``ramp_ready`` is met at tt, ss_cold and ff_cold. At ss_hot and ff_hot the output
        settles 49 and 21 ns after ready (pending ``wisgm:spec:ramp_ready``).
+
+Review of the first cut
+-----------------------
+
+The first complete circuit was reviewed against the specification at its five corners and beyond
+them, at the crossings of its ranges. Each finding was measured on that circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - DC gain 36.5 dB at ff_hot and 61.5 dB at ss_hot against 66. The constant-gm bias raises the
+       fold currents 1.7 times at ff_hot, and the top fold source and its cascode cannot both stay
+       saturated in the output PMOS's gate drive.
+     - High
+     - @R1_FIX@
+     - ``ol`` and ``wake`` at every corner. The operating-point table ``doc/headroom.rst`` (``make
+       headroom``) at ss_cold, ss_hot, ff_hot and ff_hot with 3.0 V, five input common modes.
+   * - R2
+     - The CMFB compared the resistor-averaged common mode with vocm by one degenerated pair, not by
+       the differential-difference amplifier that the specification names.
+     - High
+     - @R2_FIX@
+     - ``cmloop`` (row ``cmfb_phase_margin``) and ``cm_swing`` (project row
+       ``output_cm_error_swing``) at every corner.
+   * - R3
+     - Unity-gain frequency 38.7 MHz at ss_hot against 40.
+     - Medium
+     - @R3_FIX@
+     - ``ol`` at every corner, on the extracted core.
+   * - R4
+     - On a 40 us supply ramp with en high, ready rose 49 ns (ss_hot) and 21 ns (ff_hot) before the
+       output entered its 0.5% band.
+     - Medium
+     - @R4_FIX@
+     - ``ramp`` at every corner (project row ``ramp_ready``).
+   * - R5
+     - Offset sigma 20.4 mV at tt against the 3 mV stretch row.
+     - High
+     - @R5_FIX@
+     - ``offset`` with 30 samples at tt (row ``offset_sigma``), the contribution table
+       ``doc/offset.rst`` (``make offset-contributions``) and the wake bench under the same 30
+       samples (``runs/mismatch_wake.md``).
+   * - R6
+     - Supply current 1.463 mA at tt, with no room for any fix that adds current.
+     - Medium
+     - @R6_FIX@
+     - ``idd`` at tt (row ``supply_current``) and project row ``supply_current_target`` at 1.40 mA.
+   * - R7
+     - Six runs of the first review and the crossings of the specification's ranges were not run.
+     - Medium
+     - Each run built as a bench or a make target, and the crossings run by ``make crossings``.
+     - ``runs/crossings.md``, ``runs/review_runs.md`` and the benches named in the rows of DR1,
+       DR3, DR7, DR8 and DR9.
+   * - R8
+     - The output common mode followed the input common mode by 0.4 to 0.6 V, and at ff_hot with
+       3.0 V both outputs fell to 0.06 V with a ground-referenced source.
+     - High
+     - @R8_FIX@
+     - ``branch`` at every corner (project row ``output_cm_error``) and at ff_hot with 3.0 V
+       (``output_cm_error_low_supply``), ``ol`` and ``loop`` at ff_hot with 3.0 and 3.3 V in
+       ``runs/crossings.md``.
+   * - R9
+     - With vdd up and vccd absent both inputs of every level shifter's latch were off; at ss_cold
+       out_en's shifter resolved high.
+     - Medium
+     - A vdd-side pull-up gated by the vccd-side input and a keeper on the true output hold every
+       shifter disabled while vccd is absent, with no current once vccd is up
+       (``xschem/level_shifter.sch``).
+     - ``supply_order`` at every corner (project row ``supply_order_current`` and the enables held
+       low until the sequencer raises them).
+
+Review of the summing change
+----------------------------
+
+Before the summing circuit was redesigned for R8, the chosen change was given with the
+specification to a reviewer who had no part in it, to break it with concrete cases. The change
+then was a scaled copy of the N-to-P transfer fed forward into the fold units, with the CMFB
+trimming what is left. The findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A copy pair at one eighth of the width does not reproduce the transfer, because the
+       threshold depends on width: the copy's zener sat 79 mV high and its reference 16% high,
+       leaving 13 uA a side at tt and 22 uA at ff_hot, or 31 and 45 mV of output common-mode error.
+     - High
+     - @C1_FIX@
+     - ``branch`` (project row ``output_cm_error``) at every corner.
+   * - C2
+     - The CMFB loop's transconductance was capped near 26 uS by units running at a quarter of
+       their current, against an input common-mode gm of 208 to 237 uS; at tt with a source at 0 V
+       and input common mode 0.825 V the common-mode loop was positive at DC.
+     - High
+     - @C2_FIX@
+     - ``cmloop`` through both transitions at every corner (row ``cmfb_phase_margin``) and the
+       50 mV source common-mode step (``cm_step``).
+   * - C3
+     - The copy's cancellation rolls off at 14 to 25 MHz and reopens the common-mode loop of DR8.
+     - Medium
+     - @C3_FIX@
+     - ``cmloop`` at every corner.
+   * - C4
+     - The supply estimate left out the output stage, whose quiescent current follows the branch
+       current (310 to 455 uA a side, about 1.66 mA in all).
+     - Medium
+     - @C4_FIX@
+     - ``idd`` at tt (rows ``supply_current`` and ``supply_current_target``).
+   * - C5
+     - A cascode-gate diode at the cascode's own density starves its source, which keeps 0.07 V.
+     - Medium
+     - @C5_FIX@
+     - ``doc/headroom.rst`` (``make headroom``).
+   * - C6
+     - The CMFB's NMOS tail keeps 0.255 V at ss_cold and 0.16 V at full swing.
+     - Low
+     - @C6_FIX@
+     - ``doc/headroom.rst`` and ``cm_swing`` at every corner.
+   * - C7
+     - Offset: the fold mirrors give about 3.7 mV near VDD and the fixed sources at L = 3 um about
+       3.8 mV.
+     - Low
+     - @C7_FIX@
+     - ``doc/offset.rst`` and ``offset`` at tt.
