@@ -8,11 +8,17 @@ vccd vccd 0 {vccd}
 vocm vocm 0 {vdd/2}
 
 * SOURCE
-* The source common mode 2 Vicm - vocm sets the input common mode: vdd/2 first, then 0.5 V, then
-* vdd-0.5 V, each reached by a 0.8 us ramp. At each plateau the source steps from -0.25 V to
-* +0.25 V differential and back, with 1 ns edges, 400 ns apart.
-.param low={2*0.5-vdd/2} high={2*(vdd-0.5)-vdd/2}
-vcm cm 0 pwl(0 {vdd/2} 1.1u {vdd/2} 1.9u {low} 3.1u {low} 3.9u {high})
+* Input common mode vdd/2 first, then 0.5 V, then vdd-0.5 V, each reached by a 0.8 us ramp. A
+* servo in the bench sets the source common mode for it, because the outputs' common mode is
+* not exactly vocm. The servo runs only between plateaus and holds its value during the steps.
+* At each plateau the source steps from -0.25 V to +0.25 V differential and back, with 1 ns
+* edges, 400 ns apart.
+vtarget target 0 pwl(0 {vdd/2} 1.1u {vdd/2} 1.9u 0.5 3.1u 0.5 3.9u {vdd-0.5})
+vgate gate 0 pwl(0 1 250n 1 251n 0 1.1u 0 1.101u 1 2.25u 1 2.251u 0 3.1u 0 3.101u 1 4.25u 1 4.251u 0)
+bservo 0 hold i={1e-4 * v(gate) * (v(target) - (v(inp) + v(inm)) / 2)}
+chold hold 0 1p
+.ic v(hold)={vdd/2}
+ecm cm 0 hold 0 1
 vdp srcp cm pwl(0 -0.125 300n -0.125 301n 0.125 700n 0.125 701n -0.125
 + 2.3u -0.125 2.301u 0.125 2.7u 0.125 2.701u -0.125
 + 4.3u -0.125 4.301u 0.125 4.7u 0.125 4.701u -0.125)

@@ -164,13 +164,16 @@ def test_ramp_counts_time_with_ready_high_before_settling(tmp_path):
     write_table(path, ramp_record(ready_edge=1.0e-6, settle_edge=1.3e-6))
     figures = settle.ramp_figures(path)
     assert figures["unsettled_ns"] == pytest.approx(300, abs=2)
+    assert figures["ready_margin_ns"] == pytest.approx(-300, abs=2)
     assert figures["ready_vdd_v"] == pytest.approx(1.0, abs=0.01)
 
 
 def test_ramp_is_zero_when_the_output_settles_first(tmp_path):
     path = tmp_path / "ramp.dat"
     write_table(path, ramp_record(ready_edge=1.3e-6, settle_edge=1.0e-6))
-    assert settle.ramp_figures(path)["unsettled_ns"] == pytest.approx(0, abs=1e-9)
+    figures = settle.ramp_figures(path)
+    assert figures["unsettled_ns"] == pytest.approx(0, abs=1e-9)
+    assert figures["ready_margin_ns"] == pytest.approx(300, abs=2)
 
 
 def test_ramp_fails_when_ready_never_rises(tmp_path):

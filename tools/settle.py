@@ -134,10 +134,12 @@ def ramp_figures(path):
         outside = abs(vd[index - 1] - final) > band or abs(vd[index] - final) > band
         if high and outside:
             unsettled += time[index] - time[index - 1]
+    last_outside = max(stamp for stamp, value in zip(time, vd) if abs(value - final) > band)
     supply = columns["supply"]
     ready_supply = next(value for stamp, value in zip(time, supply) if stamp >= rise)
     return {
         "unsettled_ns": unsettled * 1e9,
+        "ready_margin_ns": (rise - last_outside) * 1e9,
         "ready_vdd_v": ready_supply,
         "gain_error_pct": abs(abs(final / final_value(time, columns["srcd"], 200e-9)) - 1.0) * 100.0,
     }
