@@ -142,8 +142,8 @@ circuit existed. It was run on the circuit, and the table keeps it with its fix.
        corners.
      - ``bias_ramp`` (project row ``bias_ok_supply``, 2.5 V or more, at every corner) and ``ramp``
        (project row ``ramp_ready``, no time with ready high and the output unsettled) at every
-       corner. ``ramp_ready`` is met at tt, ss_cold and ff_cold. At ss_hot and ff_hot the output
-       settles 49 and 21 ns after ready (pending ``wisgm:spec:ramp_ready``).
+       corner. ``ramp_ready`` was met at tt, ss_cold and ff_cold, and at ss_hot and ff_hot the output
+       settled 49 and 21 ns after ready, until the longer ready count after a late bias_ok (R4).
 
 Review of the first cut
 -----------------------
@@ -184,7 +184,15 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - On a 40 us supply ramp with en high, ready rose 49 ns (ss_hot) and 21 ns (ff_hot) before the
        output entered its 0.5% band.
      - Medium
-     - @R4_FIX@
+     - The sequencer marks bias_ok late when it arrives more than 16 cycles after bias_en, which a
+       steady supply within the specification's range never causes (the bias settles within
+       150 ns), and then waits 20 cycles from out_en to ready instead of 8
+       (``rtl/wake_sequencer.sv``). A bias_ok trip raised to the supply where the output settles
+       within 8 cycles (near 2.9 V at ss_hot), with its 100 mV of hysteresis, would leave too little
+       room below 3.0 V at the other corners. A wake from a steady supply keeps 8 cycles, so ready
+       still rises 471 ns after en at tt and ss_cold (``wake``). On the 40 us ramp ready now
+       follows the settled output by 185 ns at ss_hot and 249 ns at ff_hot (``signoff sim
+       signoff/wisgm.toml ramp --corner ss_hot|ff_hot``, schematic).
      - ``ramp`` at every corner (project row ``ramp_ready``).
    * - R5
      - Offset sigma 20.4 mV at tt against the 3 mV stretch row.

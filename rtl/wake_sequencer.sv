@@ -4,7 +4,9 @@
 module wake_sequencer #(
   parameter int unsigned BIAS_CYCLES  = 9,  // bias_en to cmfb_en, at least
   parameter int unsigned CMFB_CYCLES  = 4,  // cmfb_en to out_en
-  parameter int unsigned READY_CYCLES = 8   // out_en to ready
+  parameter int unsigned READY_CYCLES = 8,  // out_en to ready
+  parameter int unsigned LATE_CYCLES  = 16, // bias_ok later than this marks a rising supply
+  parameter int unsigned RAMP_READY_CYCLES = 20  // out_en to ready after a late bias_ok
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -27,9 +29,10 @@ module wake_sequencer #(
   } state_t;
 
   state_t state, state_next;
-  logic [3:0] count, count_next;
+  logic [4:0] count, count_next;
   logic [1:0] en_sync, ok_sync;
   logic en_seen, ok_seen;
+  logic late, late_next;
 
   // SYNCHRONISERS
   always_ff @(posedge clk or negedge rst_n) begin
@@ -48,18 +51,24 @@ module wake_sequencer #(
   // NEXT STATE
   always_comb begin
     state_next = state;
-    count_next = (count == 4'hf) ? count : count + 4'd1;
+    late_next  = late;
+    count_next = (count == 5'h1f) ? count : count + 5'd1;
 
     case (state)
       OFF: begin
         count_next = '0;
         if (en_seen) state_next = BIAS;
+        else late_next = 1'b0;
       end
 
+      // From a steady supply bias_ok arrives within the bias count. Later than LATE_CYCLES it
+      // means vdd is still coming up and sits near the trip, below 3.0 V, where the outputs
+      // settle slower than READY_CYCLES, so ready then waits RAMP_READY_CYCLES.
       BIAS: begin
+        if (!ok_seen && count >= 5'(LATE_CYCLES - 1)) late_next = 1'b1;
         if (!en_seen) begin
           state_next = OFF;
-        end else if (ok_seen && count >= 4'(BIAS_CYCLES - 1)) begin
+        end else if (ok_seen && count >= 5'(BIAS_CYCLES - 1)) begin
           state_next = CMFB;
           count_next = '0;
         end
@@ -68,7 +77,7 @@ module wake_sequencer #(
       CMFB: begin
         if (!en_seen || !ok_seen) begin
           state_next = DROP_CMFB;
-        end else if (count >= 4'(CMFB_CYCLES - 1)) begin
+        end else if (count >= 5'(CMFB_CYCLES - 1)) begin
           state_next = OUTPUT;
           count_next = '0;
         end
@@ -77,7 +86,7 @@ module wake_sequencer #(
       OUTPUT: begin
         if (!en_seen || !ok_seen) begin
           state_next = DROP_OUTPUT;
-        end else if (count >= 4'(READY_CYCLES - 1)) begin
+        end else if (count >= 5'((late ? RAMP_READY_CYCLES : READY_CYCLES) - 1)) begin
           state_next = READY;
         end
       end
@@ -100,6 +109,7 @@ module wake_sequencer #(
     if (!rst_n) begin
       state   <= OFF;
       count   <= '0;
+      late    <= 1'b0;
       bias_en <= 1'b0;
       cmfb_en <= 1'b0;
       out_en  <= 1'b0;
@@ -107,6 +117,7 @@ module wake_sequencer #(
     end else begin
       state   <= state_next;
       count   <= count_next;
+      late    <= late_next;
       bias_en <= state_next != OFF;
       cmfb_en <= state_next == CMFB || state_next == OUTPUT || state_next == READY
                  || state_next == DROP_OUTPUT;

@@ -54,7 +54,7 @@ specification or the design review states at another corner only.
 | flow_routing, flow_setup_slack, flow_hold_slack | 0 violations, slack 0 ns or more | | | not built |
 | ready_margin (project) | at least 0 ns | 68 ns | 52 ns, ss_hot | met |
 | shifter_high_vdd, vccd 1.60 V, vdd 3.6 V (project) | at most 5 ns | | 1.71 ns, ss_cold only | met |
-| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 48.6 ns, ss_hot | open |
+| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 0 ns, ss_hot and ff_hot | met |
 | bias_ok_supply, vdd at bias_ok (project) | at least 2.5 V | 2.62 V | 2.57 V, ff_cold | met |
 | bias_ok_rises (project) | at least 1.44 V | 1.80 V | 1.60 V, ss_cold | met |
 | hold_output_current, out_en low (project) | at most 1 uA | 3.4e-5 uA | 0.0023 uA, ff_hot | met |
@@ -91,6 +91,9 @@ SIGNOFF OPEN: function_tt is met, and every row not met is open in `signoff/pend
 
 The sequencer (`en`, `clk` at 50 MHz, `rst_n`, `ready`) releases bias_en, waits for bias_ok and at
 least 9 cycles, releases cmfb_en, then out_en 4 cycles later, and raises ready 8 cycles after out_en.
+When bias_ok comes more than 16 cycles after bias_en, as on a supply ramp with en high, ready waits
+20 cycles after out_en, because the amplifier then runs near the bias_ok trip, below 3.0 V, and
+settles more slowly.
 
 ## Set-up and use
 
