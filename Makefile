@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim wake signoff test unit crossings headroom clean
+.PHONY: all netlists sim wake signoff test unit crossings headroom review-runs clean
 .SECONDARY:
 
 all: netlists
@@ -48,6 +48,11 @@ signoff: netlists build/sim/wake_sequencer
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
 crossings: netlists build/sim/wake_sequencer
 	python3 tools/crossings.py
+
+# REVIEW RUNS
+# Outside CI: wake at source common mode 0 V and VDD, supply ramps of 100 ns and 10 us, into runs/.
+review-runs: netlists build/sim/wake_sequencer
+	python3 tools/review_runs.py
 
 clean:
 	rm -rf build

@@ -22,9 +22,10 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - High
      - Each fold source carries the whole tail plus a floor (14 fixed units and 6 units under the
        CMFB), and the CMFB correction is shared between top and bottom sources.
-     - ``wake`` (0.5 V differential step at vocm) and ``ol`` (UGF at every common mode) at every
-       corner. The branch-current sweep and the steps at 0.5 V and VDD-0.5 V are not built yet
-       (pending ``branch_current_sweep``, ``differential_steps``).
+     - ``wake`` (0.5 V differential step at vocm), ``ol`` (UGF at every common mode), ``branch``
+       (closed-loop sweep of the input common mode in 50 mV steps, project row ``branch_ratio``)
+       and ``steps`` (0.5 V differential steps at input common mode VDD/2, 0.5 V and VDD-0.5 V,
+       both slews) at every corner.
    * - DR2
      - With out_en low the output gates are pulled while the class-AB control and the floating
        source stay biased, a crowbar of about 1 mA at ff_hot.
@@ -40,8 +41,10 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - High
      - Zener voltage budgeted against VDD less the zener's drop, pairs at L = 2 um for strong
        inversion at ss_cold, pairs and replicas tied to their own tails in isolated wells.
-     - ``gm`` at every corner. The printout of zener current, overdrive and tail margin at each
-       step is not built yet (pending ``zener_margin_printout``).
+     - ``gm`` at every corner, and ``zener_margin`` (zener current, pair overdrive and tail margin
+       at each 50 mV step, closed loop) at every corner, recorded in ``runs/review_runs.md``. The
+       comparison with the bodies at the rails is not run, since the bodies are now tied to the
+       tails in the schematic.
    * - DR4
      - The level shifter at vccd 1.60 V with vdd 3.6 V, slow and cold, was never run, and the
        whole-circuit bench drove the shifters from a bridge.
@@ -65,8 +68,10 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - Medium
      - bias_ok, down-shifted to vccd; the sequencer waits for it and powers down when it falls.
      - ``startup`` (100 ns ramp, bias currents), ``ramp`` (whole circuit with the sequencer, 40 us
-       ramp, project row ``ramp_ready``) and ``bias_ramp`` at every corner. The 100 ns and 10 us
-       whole-circuit ramps are not built yet (pending ``supply_ramp_runs``).
+       ramp, project row ``ramp_ready``) and ``bias_ramp`` at every corner. ``supply_ramp`` (whole
+       circuit, vdd ramped in 100 ns and in 10 us) at ss_cold and ff_hot (project row
+       ``supply_ramp_ready``), recorded in ``runs/review_runs.md``. The 100 ns ramp at ss_cold
+       misses by 25.6 ns (pending ``wisgm:spec:supply_ramp_ready``).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
        only at the CMFB output hides it.
@@ -74,14 +79,19 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - CMFB loop transconductance above the input stage's CM transconductance, with its pair
        degenerated rather than narrowed; ``cmloop`` breaks both outputs together inside the gain-
        one network.
-     - ``cmloop`` through both transitions at every corner. The 50 mV source-CM step transient is
-       not built yet (pending ``cm_step_transient``).
+     - ``cmloop`` through both transitions at every corner, and ``cm_step`` (50 mV source
+       common-mode steps at fourteen input common modes through both transitions) at every
+       corner.
    * - DR9
      - At release the CMFB saw the source common mode and saturated.
      - Medium
      - The CMFB output current is bounded by its tail, and the post-release budget holds a CM slew.
-     - The wake at source CM 0 V and VDD is a make target not built yet (pending
-       ``wake_source_cm``).
+     - ``wake_source_cm`` (wake with the source common mode at 0 V and at VDD, printing the output
+       common mode at release and the pins' current while out_en is low) at every corner (project
+       rows ``wake_rail_settle`` and ``wake_rail_ready_margin``). At ss_hot with the source at
+       0 V ready rises 22.3 ns before the output settles (pending
+       ``wisgm:spec:wake_rail_ready_margin``). The DDA's input error is not printed, because the bench
+       reads the top level's ports only while the CMFB is redesigned for R2.
    * - DR10
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.
      - Medium

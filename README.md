@@ -54,7 +54,7 @@ specification or the design review states at another corner only.
 | flow_routing, flow_setup_slack, flow_hold_slack | 0 violations, slack 0 ns or more | | | not built |
 | ready_margin (project) | at least 0 ns | 68 ns | 52 ns, ss_hot | met |
 | shifter_high_vdd, vccd 1.60 V, vdd 3.6 V (project) | at most 5 ns | | 1.71 ns, ss_cold only | met |
-| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 0 ns, ss_hot and ff_hot | met |
+| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 48.6 ns, ss_hot | open |
 | bias_ok_supply, vdd at bias_ok (project) | at least 2.5 V | 2.62 V | 2.57 V, ff_cold | met |
 | bias_ok_rises (project) | at least 1.44 V | 1.80 V | 1.60 V, ss_cold | met |
 | hold_output_current, out_en low (project) | at most 1 uA | 3.4e-5 uA | 0.0023 uA, ff_hot | met |
@@ -62,6 +62,12 @@ specification or the design review states at another corner only.
 
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The present run ends in
 SIGNOFF OPEN: function_tt is met, and every row not met is open in `signoff/pending`.
+
+Since that run the sequencer waits longer for ready after a late bias_ok, and ramp_ready reads 0 ns
+at ss_hot and ff_hot (`signoff sim signoff/wisgm.toml ramp --corner ss_hot`, and `--corner ff_hot`).
+The project rows wake_rail_settle, wake_rail_ready_margin and supply_ramp_ready were added with
+their benches. Their figures, with the steps, zener-margin and common-mode-step benches at every
+corner, are in `runs/review_runs.md` (`make review-runs`).
 
 ## Blocks
 
@@ -110,11 +116,12 @@ bash .ci/run     # installs make, patch and pytest, then runs the test command, 
 ```
 
 `make test` runs the tests of the measurement code and then `signoff run signoff/wisgm.toml`.
-`make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner. `make review-runs` runs the
+design review's own runs at their corners and writes `runs/review_runs.md`.
 
 ## Documents
 
 - `doc/design_review.rst`: the plan's review findings and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
-- `runs/`: the recorded sign-off run and CI time
+- `runs/`: the recorded sign-off run, CI time, crossings and the review's runs

@@ -37,3 +37,17 @@ time on the same machine, 2026-12-25. CPU time is the user time of the whole com
 | hold | 2 s | none |
 | bias_ramp | 4 s | none |
 | ramp | 84 s | none |
+
+## Benches added for the review's runs
+
+`signoff sim signoff/wisgm.toml BENCH --corner ss_cold -j 1`, one run at a time on the same
+machine, 2026-12-25, after the sequencer's late-bias_ok count. wake_source_cm holds both source
+common modes and supply_ramp both ramps.
+
+| Bench | CPU time | Corners in the sign-off |
+|---|---|---|
+| steps | 9 s | every corner |
+| zener_margin | 41 s | every corner |
+| cm_step | 33 s | every corner |
+| wake_source_cm | 8 s | every corner |
+| supply_ramp | 27 s | ss_cold and ff_hot |
