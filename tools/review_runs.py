@@ -46,12 +46,12 @@ GROUPS = {
                      "The gain-one loop's input common mode is walked from 0 V to VDD in 50 mV steps. The "
                      "figures hold over the zener's region, where it carries at least half its peak "
                      "current: overdrive is |vgs| - |vth| of one device of each pair, tail margin is "
-                     "|vds| - vdsat of each tail. Every step's row is in the run's command.log."),
+                     "|vds| - vdsat of each tail. Every step's row is in command.log in the run's folder."),
     "cm_step": ("Source common-mode steps through both transitions",
                 "The source common mode steps by 50 mV and back at fourteen input common modes, 0.6 to "
                 "1.5 V and VDD-1.5 to VDD-0.6 V. peak_max_mv is the largest move of the output common "
                 "mode, shift_max_mv its largest lasting change, and settle_max_ns the slowest return "
-                "within 1 mV of final. Every step's line is in the run's post.log."),
+                "within 1 mV of final. Every step's line is in post.log in the run's folder."),
     "wake_source_cm": ("Wake at source common mode 0 V and VDD",
                        "The whole circuit wakes from power-down into the gain-one loop with the source "
                        "held at a rail and 0.5 V differential. release_cm_v is the output common mode "
