@@ -21,7 +21,7 @@ WAKE_CHECKS = [
     ("ready_margin_ns", "min", 0, "project row ready_margin"),
 ]
 RAMP_CHECKS = [
-    ("unsettled_ns", "max", 0, "project row ramp_ready"),
+    ("unsettled_ns", "max", 0, "project row supply_ramp_ready"),
 ]
 
 # RUNS
