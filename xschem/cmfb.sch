@@ -12,7 +12,11 @@ T {open with out_en low} 40 440 0 0 0.15 0.15 {}
 T {holds sense at vocm with out_en low} 1640 440 0 0 0.15 0.15 {}
 T {ATTENUATORS} -20 1190 0 0 0.3 0.3 {}
 T {DIFFERENTIAL-DIFFERENCE AMPLIFIER} -20 1990 0 0 0.3 0.3 {}
+T {wide for tail headroom at vocm 1.5 V} 40 2040 0 0 0.15 0.15 {}
+T {sets dy near vocm} 1240 2340 0 0 0.15 0.15 {}
+T {slow path well below the fast pair} 40 2640 0 0 0.15 0.15 {}
 T {FAST PAIR} -20 3090 0 0 0.3 0.3 {}
+T {16 kOhm sets the loop gm, not the pair current} 1640 3140 0 0 0.15 0.15 {}
 T {IB MIRROR} -20 3890 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
@@ -97,22 +101,22 @@ C {devices/lab_pin.sym} 20 1570 0 1 {name=l51 lab=am}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l52 lab=out_enb}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l53 lab=vocm}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l54 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MDAP W=6 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2100 0 0 {name=MDAP W=24 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l55 lab=dx}
 C {devices/lab_pin.sym} -20 2100 0 0 {name=l56 lab=ap}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l57 lab=dsp}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l58 lab=dsp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2100 0 0 {name=MDRP W=6 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2100 0 0 {name=MDRP W=24 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 2070 0 1 {name=l59 lab=dy}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l60 lab=vocm}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l61 lab=dsp}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l62 lab=dsp}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2100 0 0 {name=MDAM W=6 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2100 0 0 {name=MDAM W=24 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2070 0 1 {name=l63 lab=dx}
 C {devices/lab_pin.sym} 780 2100 0 0 {name=l64 lab=am}
 C {devices/lab_pin.sym} 820 2130 0 1 {name=l65 lab=dsm}
 C {devices/lab_pin.sym} 820 2100 0 1 {name=l66 lab=dsm}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MDRM W=6 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MDRM W=24 L=4 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2070 0 1 {name=l67 lab=dy}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l68 lab=vocm}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l69 lab=dsm}
@@ -137,17 +141,17 @@ C {devices/lab_pin.sym} 820 2370 0 1 {name=l83 lab=dsm}
 C {devices/lab_pin.sym} 780 2400 0 0 {name=l84 lab=cmfb_en}
 C {devices/lab_pin.sym} 820 2430 0 1 {name=l85 lab=dtm}
 C {devices/lab_pin.sym} 820 2400 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MDLY W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MDLY W=14 L=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2370 0 1 {name=l87 lab=vdd}
 C {devices/lab_pin.sym} 1180 2400 0 0 {name=l88 lab=dy}
 C {devices/lab_pin.sym} 1220 2430 0 1 {name=l89 lab=dy}
 C {devices/lab_pin.sym} 1220 2400 0 1 {name=l90 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MDLX W=4 L=8 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MDLX W=14 L=8 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 2370 0 1 {name=l91 lab=vdd}
 C {devices/lab_pin.sym} 1580 2400 0 0 {name=l92 lab=dy}
 C {devices/lab_pin.sym} 1620 2430 0 1 {name=l93 lab=dx}
 C {devices/lab_pin.sym} 1620 2400 0 1 {name=l94 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=CS W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2700 0 0 {name=CS W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 2670 0 1 {name=l95 lab=dx}
 C {devices/lab_pin.sym} 0 2730 0 1 {name=l96 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2700 0 0 {name=MDOY W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -170,17 +174,17 @@ C {devices/lab_pin.sym} 420 3170 0 1 {name=l109 lab=mirror}
 C {devices/lab_pin.sym} 380 3200 0 0 {name=l110 lab=dx}
 C {devices/lab_pin.sym} 420 3230 0 1 {name=l111 lab=tail_m}
 C {devices/lab_pin.sym} 420 3200 0 1 {name=l112 lab=tail_m}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3200 0 0 {name=MTAILP W=8 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3200 0 0 {name=MTAILP W=12 L=2 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 3170 0 1 {name=l113 lab=tail_src_p}
 C {devices/lab_pin.sym} 780 3200 0 0 {name=l114 lab=nb}
 C {devices/lab_pin.sym} 820 3230 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 820 3200 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3200 0 0 {name=MTAILM W=8 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3200 0 0 {name=MTAILM W=12 L=2 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3170 0 1 {name=l117 lab=tail_src_m}
 C {devices/lab_pin.sym} 1180 3200 0 0 {name=l118 lab=nb}
 C {devices/lab_pin.sym} 1220 3230 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 1220 3200 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 3200 0 0 {name=RDEG W=0.69 L=8.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 3200 0 0 {name=RDEG W=0.69 L=34 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 3170 0 1 {name=l121 lab=tail_m}
 C {devices/lab_pin.sym} 1600 3230 0 1 {name=l122 lab=tail_p}
 C {devices/lab_pin.sym} 1580 3200 0 0 {name=l123 lab=vss}

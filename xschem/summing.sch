@@ -32,7 +32,7 @@ C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=gpp}
 C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=gpm}
 C {devices/opin.sym} -400 20 0 0 {name=p15 lab=gnp}
 C {devices/opin.sym} -400 50 0 0 {name=p16 lab=gnm}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MTFP W=200 L=5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MTFP W=120 L=5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ftp}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=ftp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=pcas}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=gpp}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MTFM W=200 L=5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MTFM W=120 L=5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pb}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=ftm}
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 1220 770 0 1 {name=l37 lab=gpm}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l38 lab=fsn}
 C {devices/lab_pin.sym} 1220 830 0 1 {name=l39 lab=gnm}
 C {devices/lab_pin.sym} 1220 800 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MBFP W=80 L=5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MBFP W=50 L=5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l41 lab=fbp}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l43 lab=vss}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 820 1270 0 1 {name=l49 lab=gnp}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l50 lab=ncas}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l51 lab=fbp}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MBFM W=80 L=5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MBFM W=50 L=5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l53 lab=fbm}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l54 lab=nb}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l55 lab=vss}
