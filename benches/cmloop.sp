@@ -87,14 +87,15 @@ while point < 15
   alter vprobe_m ac = 1
   alter iprobe_p ac = 0
   alter iprobe_m ac = 0
-  ac dec 10 1k 3e9
+  * The CMFB's integrating path puts a pole near 1 kHz, so the sweep starts well below it.
+  ac dec 10 1 3e9
   set voltage_run = $curplot
   let voltage_gain = -(v(amp_p) + v(amp_m)) / (v(outp) + v(outm))
   alter vprobe_p ac = 0
   alter vprobe_m ac = 0
   alter iprobe_p ac = 1
   alter iprobe_m ac = 1
-  ac dec 10 1k 3e9
+  ac dec 10 1 3e9
   let probe_current = -(i(vprobe_p) + i(vprobe_m)) / 2
   let current_gain = (1 - probe_current) / probe_current
   let loop_gain = ({$voltage_run}.voltage_gain * current_gain - 1) / ({$voltage_run}.voltage_gain + current_gain + 2)
