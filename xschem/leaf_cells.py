@@ -143,10 +143,12 @@ SUMMING["groups"] = [
         pfet("MCMP", "cmp", "cmp", "vdd", "vdd", 20, 1, 2),
         nfet("MCMN", "cmn", "cmn", "vss", "vss", 8, 1, 2),
     ]),
-    ("CASCODE GATES", "", [
-        pfet("MPCAS", "pcas", "pcas", "vdd", "vdd", 0.6, 1, 1),
+    ("CASCODE GATES", "Each gate diode runs at its cascode's density on a triode device, so the fold sources keep a drop that tracks their own saturation voltage.", [
+        pfet("MPCAS", "pcas", "pcas", "pcr", "vdd", 10, 1, 1, "cascode density"),
+        pfet("MPCR", "pcr", "pcas", "vdd", "vdd", 1.25, 1, 1, "triode"),
         nfet("MPCASS", "pcas", "nb", "vss", "vss", 4, 2, 1),
-        nfet("MNCAS", "ncas", "ncas", "vss", "vss", 0.42, 1.5, 1),
+        nfet("MNCAS", "ncas", "ncas", "ncr", "vss", 5.5, 1, 1, "cascode density"),
+        nfet("MNCR", "ncr", "ncas", "vss", "vss", 0.6, 1, 1, "triode"),
         pfet("MNCASS", "ncas", "pb", "vdd", "vdd", 10, 2, 1),
     ]),
     ("FLOATING SOURCE GATES, OFF WITH en LOW", "", [

@@ -15,7 +15,12 @@ T {L 5 for matching} 40 1240 0 0 0.15 0.15 {}
 T {three times MCMN} 440 1240 0 0 0.15 0.15 {}
 T {CMFB INPUT DIODES} -20 1990 0 0 0.3 0.3 {}
 T {CASCODE GATES} -20 2490 0 0 0.3 0.3 {}
-T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 2990 0 0 0.3 0.3 {}
+T {Each gate diode runs at its cascode's density on a triode device, so the fold sources keep a drop that tracks their own saturation voltage.} -20 2440 0 0 0.15 0.15 {}
+T {cascode density} 40 2540 0 0 0.15 0.15 {}
+T {triode} 440 2540 0 0 0.15 0.15 {}
+T {cascode density} 1240 2540 0 0 0.15 0.15 {}
+T {triode} 1640 2540 0 0 0.15 0.15 {}
+T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 3290 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=nb}
@@ -122,73 +127,83 @@ C {devices/lab_pin.sym} 420 2070 0 1 {name=l69 lab=cmn}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l70 lab=cmn}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=0.6 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l73 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l73 lab=pcr}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l74 lab=pcas}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l75 lab=pcas}
 C {devices/lab_pin.sym} 20 2600 0 1 {name=l76 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2600 0 0 {name=MPCASS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2570 0 1 {name=l77 lab=pcas}
-C {devices/lab_pin.sym} 380 2600 0 0 {name=l78 lab=nb}
-C {devices/lab_pin.sym} 420 2630 0 1 {name=l79 lab=vss}
-C {devices/lab_pin.sym} 420 2600 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2600 0 0 {name=MNCAS W=0.42 L=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2570 0 1 {name=l81 lab=ncas}
-C {devices/lab_pin.sym} 780 2600 0 0 {name=l82 lab=ncas}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2600 0 0 {name=MPCR W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2570 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l78 lab=pcas}
+C {devices/lab_pin.sym} 420 2630 0 1 {name=l79 lab=pcr}
+C {devices/lab_pin.sym} 420 2600 0 1 {name=l80 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2600 0 0 {name=MPCASS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l81 lab=pcas}
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l82 lab=nb}
 C {devices/lab_pin.sym} 820 2630 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 2600 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCASS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2570 0 1 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l86 lab=pb}
-C {devices/lab_pin.sym} 1220 2630 0 1 {name=l87 lab=ncas}
-C {devices/lab_pin.sym} 1220 2600 0 1 {name=l88 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3100 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3070 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} -20 3100 0 0 {name=l90 lab=fs1}
-C {devices/lab_pin.sym} 20 3130 0 1 {name=l91 lab=fs1}
-C {devices/lab_pin.sym} 20 3100 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3100 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3070 0 1 {name=l93 lab=fs1}
-C {devices/lab_pin.sym} 380 3100 0 0 {name=l94 lab=fsp}
-C {devices/lab_pin.sym} 420 3130 0 1 {name=l95 lab=fsp}
-C {devices/lab_pin.sym} 420 3100 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3100 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3070 0 1 {name=l97 lab=fsp}
-C {devices/lab_pin.sym} 780 3100 0 0 {name=l98 lab=en}
-C {devices/lab_pin.sym} 820 3130 0 1 {name=l99 lab=fsps}
-C {devices/lab_pin.sym} 820 3100 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3100 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3070 0 1 {name=l101 lab=fsps}
-C {devices/lab_pin.sym} 1180 3100 0 0 {name=l102 lab=nb}
-C {devices/lab_pin.sym} 1220 3130 0 1 {name=l103 lab=vss}
-C {devices/lab_pin.sym} 1220 3100 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3100 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3070 0 1 {name=l105 lab=vdd}
-C {devices/lab_pin.sym} 1580 3100 0 0 {name=l106 lab=en}
-C {devices/lab_pin.sym} 1620 3130 0 1 {name=l107 lab=fsp}
-C {devices/lab_pin.sym} 1620 3100 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3400 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3370 0 1 {name=l109 lab=fn1}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=l110 lab=fn1}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l111 lab=vss}
-C {devices/lab_pin.sym} 20 3400 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3400 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l113 lab=fsn}
-C {devices/lab_pin.sym} 380 3400 0 0 {name=l114 lab=fsn}
-C {devices/lab_pin.sym} 420 3430 0 1 {name=l115 lab=fn1}
-C {devices/lab_pin.sym} 420 3400 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3400 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3370 0 1 {name=l117 lab=fsns}
-C {devices/lab_pin.sym} 780 3400 0 0 {name=l118 lab=enb}
-C {devices/lab_pin.sym} 820 3430 0 1 {name=l119 lab=fsn}
-C {devices/lab_pin.sym} 820 3400 0 1 {name=l120 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3370 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 1180 3400 0 0 {name=l122 lab=pb}
-C {devices/lab_pin.sym} 1220 3430 0 1 {name=l123 lab=fsns}
-C {devices/lab_pin.sym} 1220 3400 0 1 {name=l124 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3370 0 1 {name=l125 lab=fsn}
-C {devices/lab_pin.sym} 1580 3400 0 0 {name=l126 lab=enb}
-C {devices/lab_pin.sym} 1620 3430 0 1 {name=l127 lab=vss}
-C {devices/lab_pin.sym} 1620 3400 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=5.5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l85 lab=ncas}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l86 lab=ncas}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l87 lab=ncr}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l88 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2600 0 0 {name=MNCR W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 2570 0 1 {name=l89 lab=ncr}
+C {devices/lab_pin.sym} 1580 2600 0 0 {name=l90 lab=ncas}
+C {devices/lab_pin.sym} 1620 2630 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1620 2600 0 1 {name=l92 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2900 0 0 {name=MNCASS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l94 lab=pb}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l95 lab=ncas}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l96 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=fs1}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=fs1}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l100 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=fs1}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=fsp}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l103 lab=fsp}
+C {devices/lab_pin.sym} 420 3400 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3400 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=fsp}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=en}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=fsps}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l108 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=fsps}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l110 lab=nb}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l112 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=en}
+C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=fsp}
+C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=fn1}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=fn1}
+C {devices/lab_pin.sym} 20 3730 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 20 3700 0 1 {name=l120 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3700 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=fsn}
+C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=fsn}
+C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=fn1}
+C {devices/lab_pin.sym} 420 3700 0 1 {name=l124 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3700 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=fsns}
+C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=enb}
+C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=fsn}
+C {devices/lab_pin.sym} 820 3700 0 1 {name=l128 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1180 3700 0 0 {name=l130 lab=pb}
+C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=fsns}
+C {devices/lab_pin.sym} 1220 3700 0 1 {name=l132 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=fsn}
+C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=enb}
+C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vss}
