@@ -120,10 +120,10 @@ SUMMING["groups"] = [
     ("TOP FOLD SOURCES AND CASCODES", "", [
         pfet("MTFP", "ftp", "pb", "vdd", "vdd", 120, 5, 6, "L 5 for matching"),
         pfet("MTCP", "ftp", "cmp", "vdd", "vdd", 60, 1, 6, "three times MCMP"),
-        pfet("MPCP", "gpp", "pcas", "ftp", "vdd", 120, 1, 6, "L 1 for a low saturation voltage under gp"),
+        pfet("MPCP", "gpp", "pcas", "ftp", "vdd", 240, 2, 12, "L 2 for gain, W for a low saturation voltage under gp"),
         pfet("MTFM", "ftm", "pb", "vdd", "vdd", 120, 5, 6),
         pfet("MTCM", "ftm", "cmp", "vdd", "vdd", 60, 1, 6),
-        pfet("MPCM", "gpm", "pcas", "ftm", "vdd", 120, 1, 6),
+        pfet("MPCM", "gpm", "pcas", "ftm", "vdd", 240, 2, 12),
     ]),
     ("FLOATING CURRENT SOURCES", "", [
         pfet("MFPP", "gnp", "fsp", "gpp", "vdd", 11, 1, 1),
@@ -134,20 +134,20 @@ SUMMING["groups"] = [
     ("BOTTOM FOLD SINKS AND CASCODES", "", [
         nfet("MBFP", "fbp", "nb", "vss", "vss", 50, 5, 5, "L 5 for matching"),
         nfet("MBCP", "fbp", "cmn", "vss", "vss", 24, 1, 4, "three times MCMN"),
-        nfet("MNCP", "gnp", "ncas", "fbp", "vss", 60, 1, 6),
+        nfet("MNCP", "gnp", "ncas", "fbp", "vss", 120, 2, 12),
         nfet("MBFM", "fbm", "nb", "vss", "vss", 50, 5, 5),
         nfet("MBCM", "fbm", "cmn", "vss", "vss", 24, 1, 4),
-        nfet("MNCM", "gnm", "ncas", "fbm", "vss", 60, 1, 6),
+        nfet("MNCM", "gnm", "ncas", "fbm", "vss", 120, 2, 12),
     ]),
     ("CMFB INPUT DIODES", "", [
         pfet("MCMP", "cmp", "cmp", "vdd", "vdd", 20, 1, 2),
         nfet("MCMN", "cmn", "cmn", "vss", "vss", 8, 1, 2),
     ]),
     ("CASCODE GATES", "Each gate diode runs at its cascode's density on a triode device, so the fold sources keep a drop that tracks their own saturation voltage.", [
-        pfet("MPCAS", "pcas", "pcas", "pcr", "vdd", 10, 1, 1, "cascode density"),
+        pfet("MPCAS", "pcas", "pcas", "pcr", "vdd", 20, 2, 2, "cascode density"),
         pfet("MPCR", "pcr", "pcas", "vdd", "vdd", 1.25, 1, 1, "triode"),
         nfet("MPCASS", "pcas", "nb", "vss", "vss", 4, 2, 1),
-        nfet("MNCAS", "ncas", "ncas", "ncr", "vss", 5.5, 1, 1, "cascode density"),
+        nfet("MNCAS", "ncas", "ncas", "ncr", "vss", 11, 2, 2, "cascode density"),
         nfet("MNCR", "ncr", "ncas", "vss", "vss", 0.6, 1, 1, "triode"),
         pfet("MNCASS", "ncas", "pb", "vdd", "vdd", 10, 2, 1),
     ]),

@@ -8,7 +8,7 @@ T {Typed out by xschem/leaf_cells.py, which holds the sizes.} -400 -480 0 0 0.2 
 T {TOP FOLD SOURCES AND CASCODES} -20 -110 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 -60 0 0 0.15 0.15 {}
 T {three times MCMP} 440 -60 0 0 0.15 0.15 {}
-T {L 1 for a low saturation voltage under gp} 840 -60 0 0 0.15 0.15 {}
+T {L 2 for gain, W for a low saturation voltage under gp} 840 -60 0 0 0.15 0.15 {}
 T {FLOATING CURRENT SOURCES} -20 690 0 0 0.3 0.3 {}
 T {BOTTOM FOLD SINKS AND CASCODES} -20 1190 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 1240 0 0 0.15 0.15 {}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=cmp}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=ftp}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPCP W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPCP W=240 L=2 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=ftp}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=pcas}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=gpp}
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=cmp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=ftm}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPCM W=120 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPCM W=240 L=2 nf=12 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=ftm}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=pcas}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l23 lab=gpm}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 420 1270 0 1 {name=l45 lab=fbp}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l46 lab=cmn}
 C {devices/lab_pin.sym} 420 1330 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 420 1300 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1300 0 0 {name=MNCP W=60 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1300 0 0 {name=MNCP W=120 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l49 lab=gnp}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l50 lab=ncas}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l51 lab=fbp}
@@ -112,7 +112,7 @@ C {devices/lab_pin.sym} 1620 1270 0 1 {name=l57 lab=fbm}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l58 lab=cmn}
 C {devices/lab_pin.sym} 1620 1330 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1620 1300 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=MNCM W=60 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=MNCM W=120 L=2 nf=12 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l61 lab=gnm}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l62 lab=ncas}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l63 lab=fbm}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 420 2070 0 1 {name=l69 lab=cmn}
 C {devices/lab_pin.sym} 380 2100 0 0 {name=l70 lab=cmn}
 C {devices/lab_pin.sym} 420 2130 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 420 2100 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=10 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=20 L=2 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l73 lab=pcr}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l74 lab=pcas}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l75 lab=pcas}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 820 2570 0 1 {name=l81 lab=pcas}
 C {devices/lab_pin.sym} 780 2600 0 0 {name=l82 lab=nb}
 C {devices/lab_pin.sym} 820 2630 0 1 {name=l83 lab=vss}
 C {devices/lab_pin.sym} 820 2600 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=5.5 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=11 L=2 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2570 0 1 {name=l85 lab=ncas}
 C {devices/lab_pin.sym} 1180 2600 0 0 {name=l86 lab=ncas}
 C {devices/lab_pin.sym} 1220 2630 0 1 {name=l87 lab=ncr}
