@@ -9,7 +9,7 @@ T {TOP FOLD SOURCES AND CASCODES} -20 -110 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 -60 0 0 0.15 0.15 {}
 T {fast units, three times MCMP} 440 -60 0 0 0.15 0.15 {}
 T {slow units, three times MSCP} 840 -60 0 0 0.15 0.15 {}
-T {L 2 for gain, W for a low saturation voltage under gp} 1240 -60 0 0 0.15 0.15 {}
+T {L 1.5 for gain, W for a low saturation voltage under gp} 1240 -60 0 0 0.15 0.15 {}
 T {FLOATING CURRENT SOURCES} -20 690 0 0 0.3 0.3 {}
 T {BOTTOM FOLD SINKS AND CASCODES} -20 1190 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 1240 0 0 0.15 0.15 {}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=cmps}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=ftp}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPCP W=480 L=2 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPCP W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=ftp}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pcas}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=gpp}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 420 270 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l26 lab=cmps}
 C {devices/lab_pin.sym} 420 330 0 1 {name=l27 lab=ftm}
 C {devices/lab_pin.sym} 420 300 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPCM W=480 L=2 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPCM W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l29 lab=ftm}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=pcas}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l31 lab=gpm}
@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 820 1270 0 1 {name=l57 lab=fbp}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l58 lab=cmns}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MNCP W=240 L=2 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MNCP W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 1270 0 1 {name=l61 lab=gnp}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l62 lab=ncas}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l63 lab=fbp}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 420 1570 0 1 {name=l73 lab=fbm}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l74 lab=cmns}
 C {devices/lab_pin.sym} 420 1630 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 420 1600 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1600 0 0 {name=MNCM W=240 L=2 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1600 0 0 {name=MNCM W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1570 0 1 {name=l77 lab=gnm}
 C {devices/lab_pin.sym} 780 1600 0 0 {name=l78 lab=ncas}
 C {devices/lab_pin.sym} 820 1630 0 1 {name=l79 lab=fbm}
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1220 2070 0 1 {name=l93 lab=cmns}
 C {devices/lab_pin.sym} 1180 2100 0 0 {name=l94 lab=cmns}
 C {devices/lab_pin.sym} 1220 2130 0 1 {name=l95 lab=vss}
 C {devices/lab_pin.sym} 1220 2100 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=40 L=1.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2570 0 1 {name=l97 lab=pcr}
 C {devices/lab_pin.sym} -20 2600 0 0 {name=l98 lab=pcas}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l99 lab=pcas}
@@ -177,7 +177,7 @@ C {devices/lab_pin.sym} 820 2570 0 1 {name=l105 lab=pcas}
 C {devices/lab_pin.sym} 780 2600 0 0 {name=l106 lab=nb}
 C {devices/lab_pin.sym} 820 2630 0 1 {name=l107 lab=vss}
 C {devices/lab_pin.sym} 820 2600 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=22 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=22 L=1.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 2570 0 1 {name=l109 lab=ncas}
 C {devices/lab_pin.sym} 1180 2600 0 0 {name=l110 lab=ncas}
 C {devices/lab_pin.sym} 1220 2630 0 1 {name=l111 lab=ncr}
