@@ -15,10 +15,10 @@ xshift_cmfb vccd vdd vss cmfb_en cmfb_en_hv cmfb_en_hvb level_shifter
 xshift_out vccd vdd vss out_en out_en_hv out_en_hvb level_shifter
 xbias vdd vccd vss bias_en_hv bias_en_hvb nb pb bias_ok bias
 xinput vdd vss inp inm nb pb ftp ftm fbp fbm input_stage
-xsumming vdd vss nb pb cmp cmn out_en_hv out_en_hvb ftp ftm fbp fbm gpp gpm gnp gnm cmps cmns summing
+xsumming vdd vss nb pb cmp cmn out_en_hv out_en_hvb ftp ftm fbp fbm gpp gpm gnp gnm summing
 xoutp vdd vss nb pb out_en_hv out_en_hvb gpp gnp ftp fbp amp_p output_stage
 xoutm vdd vss nb pb out_en_hv out_en_hvb gpm gnm ftm fbm amp_m output_stage
-xcmfb vdd vss nb pb cmfb_en_hv cmfb_en_hvb out_en_hv out_en_hvb outp outm vocm cmp cmn cmps cmns cmfb
+xcmfb vdd vss nb pb cmfb_en_hv cmfb_en_hvb out_en_hv out_en_hvb outp outm vocm cmp cmn cmfb
 .ends wisgm_cm_break
 
 * AMPLIFIER IN ITS NETWORK

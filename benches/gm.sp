@@ -17,10 +17,10 @@ vsense_np dnp ftp 0
 vsense_nm dnm ftm 0
 vsense_pp dpp fbp 0
 vsense_pm dpm fbm 0
-xsumming vdd 0 nb pb cmp cmn on off ftp ftm fbp fbm gpp gpm gnp gnm cmps cmns summing
+xsumming vdd 0 nb pb cmp cmn on off ftp ftm fbp fbm gpp gpm gnp gnm summing
 xoutp vdd 0 nb pb on off gpp gnp ftp fbp outp output_stage
 xoutm vdd 0 nb pb on off gpm gnm ftm fbm outm output_stage
-xcmfb vdd 0 nb pb on off on off outp outm vocm cmp cmn cmps cmns cmfb
+xcmfb vdd 0 nb pb on off on off outp outm vocm cmp cmn cmfb
 xload outp outm vocm 0 open_loop_load
 
 * INPUT WITH A SLOW DIFFERENTIAL SERVO

@@ -45,9 +45,3 @@ T {cmp} 125 -44 0 1 0.2 0.2 {}
 B 5 147.5 -22.5 152.5 -17.5 {name=cmn dir=inout}
 L 7 130 -20 150 -20 {}
 T {cmn} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=cmps dir=inout}
-L 7 130 0 150 0 {}
-T {cmps} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=cmns dir=inout}
-L 7 130 20 150 20 {}
-T {cmns} 125 16 0 1 0.2 0.2 {}

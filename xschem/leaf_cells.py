@@ -99,8 +99,7 @@ def schematic(cell):
 SUMMING = {
     "ports": [("vdd", "inout"), ("vss", "inout"), ("nb", "in"), ("pb", "in"), ("cmp", "inout"), ("cmn", "inout"),
               ("en", "in"), ("enb", "in"), ("ftp", "inout"), ("ftm", "inout"), ("fbp", "inout"),
-              ("fbm", "inout"), ("gpp", "out"), ("gpm", "out"), ("gnp", "out"), ("gnm", "out"), ("cmps", "inout"),
-              ("cmns", "inout")],
+              ("fbm", "inout"), ("gpp", "out"), ("gpm", "out"), ("gnp", "out"), ("gnm", "out")],
     "groups": [],
 }
 
@@ -113,19 +112,17 @@ OUTPUT_STAGE = {
 CMFB = {
     "ports": [("vdd", "inout"), ("vss", "inout"), ("nb", "in"), ("pb", "in"), ("cmfb_en", "in"),
               ("cmfb_enb", "in"), ("out_en", "in"), ("out_enb", "in"), ("outp", "in"), ("outm", "in"),
-              ("vocm", "in"), ("cmp", "inout"), ("cmn", "inout"), ("cmps", "inout"), ("cmns", "inout")],
+              ("vocm", "in"), ("cmp", "inout"), ("cmn", "inout")],
     "groups": [],
 }
 
 SUMMING["groups"] = [
     ("TOP FOLD SOURCES AND CASCODES", "", [
         pfet("MTFP", "ftp", "pb", "vdd", "vdd", 120, 5, 6, "L 5 for matching"),
-        pfet("MTCP", "ftp", "cmp", "vdd", "vdd", 21, 1, 3, "fast units, three times MCMP"),
-        pfet("MTSP", "ftp", "cmps", "vdd", "vdd", 120, 4, 6, "slow units, three times MSCP"),
+        pfet("MTCP", "ftp", "cmp", "vdd", "vdd", 60, 1, 6, "three times MCMP"),
         pfet("MPCP", "gpp", "pcas", "ftp", "vdd", 480, 1.5, 24, "L 1.5 for gain, W for a low saturation voltage under gp"),
         pfet("MTFM", "ftm", "pb", "vdd", "vdd", 120, 5, 6),
-        pfet("MTCM", "ftm", "cmp", "vdd", "vdd", 21, 1, 3),
-        pfet("MTSM", "ftm", "cmps", "vdd", "vdd", 120, 4, 6),
+        pfet("MTCM", "ftm", "cmp", "vdd", "vdd", 60, 1, 6),
         pfet("MPCM", "gpm", "pcas", "ftm", "vdd", 480, 1.5, 24),
     ]),
     ("FLOATING CURRENT SOURCES", "", [
@@ -136,19 +133,15 @@ SUMMING["groups"] = [
     ]),
     ("BOTTOM FOLD SINKS AND CASCODES", "", [
         nfet("MBFP", "fbp", "nb", "vss", "vss", 50, 5, 5, "L 5 for matching"),
-        nfet("MBCP", "fbp", "cmn", "vss", "vss", 8.4, 1, 3, "fast units, three times MCMN"),
-        nfet("MBSP", "fbp", "cmns", "vss", "vss", 45, 4, 3, "slow units, three times MSCN"),
+        nfet("MBCP", "fbp", "cmn", "vss", "vss", 24, 1, 4, "three times MCMN"),
         nfet("MNCP", "gnp", "ncas", "fbp", "vss", 240, 1.5, 24),
         nfet("MBFM", "fbm", "nb", "vss", "vss", 50, 5, 5),
-        nfet("MBCM", "fbm", "cmn", "vss", "vss", 8.4, 1, 3),
-        nfet("MBSM", "fbm", "cmns", "vss", "vss", 45, 4, 3),
+        nfet("MBCM", "fbm", "cmn", "vss", "vss", 24, 1, 4),
         nfet("MNCM", "gnm", "ncas", "fbm", "vss", 240, 1.5, 24),
     ]),
     ("CMFB INPUT DIODES", "", [
-        pfet("MCMP", "cmp", "cmp", "vdd", "vdd", 7, 1, 1),
-        nfet("MCMN", "cmn", "cmn", "vss", "vss", 2.8, 1, 1),
-        pfet("MSCP", "cmps", "cmps", "vdd", "vdd", 40, 4, 2, "L 4 carries the transfer at high output resistance"),
-        nfet("MSCN", "cmns", "cmns", "vss", "vss", 15, 4, 1),
+        pfet("MCMP", "cmp", "cmp", "vdd", "vdd", 20, 1, 2),
+        nfet("MCMN", "cmn", "cmn", "vss", "vss", 8, 1, 2),
     ]),
     ("CASCODE GATES", "Each gate diode runs at its cascode's density on a triode device, so the fold sources keep a drop that tracks their own saturation voltage.", [
         pfet("MPCAS", "pcas", "pcas", "pcr", "vdd", 40, 1.5, 2, "cascode density"),
@@ -253,31 +246,19 @@ CMFB["groups"] = [
         pfet("MDO1", "dx1", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
         pfet("MDOX", "dx", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
     ]),
-    ("FAST PAIR", "Compares the averaged outputs with vocm for the loop's bandwidth; 16 kOhm sets its gm, not its current.", [
+    ("FAST PAIR", "", [
         nfet("MSENSE", "cmp", "sense", "tail_p", "tail_p", 10, 1, 1),
-        nfet("MREF", "mirror", "vocm", "tail_m", "tail_m", 10, 1, 1),
-        nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 4, 2, 1),
-        nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 4, 2, 1),
-        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 34),
+        nfet("MREF", "mirror", "dx", "tail_m", "tail_m", 10, 1, 1),
+        nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 12, 2, 3),
+        nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 12, 2, 3),
+        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 34, "16 kOhm sets the loop gm, not the pair current"),
         nfet("MTSWP", "tail_p", "cmfb_en", "tail_src_p", "vss", 8, 0.5, 1),
         nfet("MTSWM", "tail_m", "cmfb_en", "tail_src_m", "vss", 8, 0.5, 1),
     ]),
-    ("SLOW PAIR", "Driven by the DDA, it carries the N-to-P transfer into the long slow units.", [
-        nfet("MSLA", "cmps", "vocm", "stail_a", "stail_a", 10, 1, 1),
-        nfet("MSLB", "smirror", "dx", "stail_b", "stail_b", 10, 1, 1),
-        nfet("MSTA", "stail_src_a", "nb", "vss", "vss", 8, 2, 2),
-        nfet("MSTB", "stail_src_b", "nb", "vss", "vss", 8, 2, 2),
-        res("RSDEG", "stail_a", "stail_b", "vss", 0.69, 34),
-        nfet("MSSWA", "stail_a", "cmfb_en", "stail_src_a", "vss", 8, 0.5, 1),
-        nfet("MSSWB", "stail_b", "cmfb_en", "stail_src_b", "vss", 8, 0.5, 1),
-    ]),
-    ("BOTTOM MIRRORS", "", [
-        pfet("MDIODE", "mirror", "mirror", "vdd", "vdd", 3.5, 1, 1),
-        pfet("MIB", "cmn", "mirror", "vdd", "vdd", 3.5, 1, 1),
+    ("IB MIRROR", "", [
+        pfet("MDIODE", "mirror", "mirror", "vdd", "vdd", 10, 1, 1),
+        pfet("MIB", "cmn", "mirror", "vdd", "vdd", 10, 1, 1),
         pfet("MMOFF", "mirror", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
-        pfet("MSDIODE", "smirror", "smirror", "vdd", "vdd", 10, 2, 1),
-        pfet("MSIB", "cmns", "smirror", "vdd", "vdd", 10, 2, 1),
-        pfet("MSMOFF", "smirror", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
     ]),
 ]
 

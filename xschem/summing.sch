@@ -7,16 +7,13 @@ E {}
 T {Typed out by xschem/leaf_cells.py, which holds the sizes.} -400 -480 0 0 0.2 0.2 {}
 T {TOP FOLD SOURCES AND CASCODES} -20 -110 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 -60 0 0 0.15 0.15 {}
-T {fast units, three times MCMP} 440 -60 0 0 0.15 0.15 {}
-T {slow units, three times MSCP} 840 -60 0 0 0.15 0.15 {}
-T {L 1.5 for gain, W for a low saturation voltage under gp} 1240 -60 0 0 0.15 0.15 {}
+T {three times MCMP} 440 -60 0 0 0.15 0.15 {}
+T {L 1.5 for gain, W for a low saturation voltage under gp} 840 -60 0 0 0.15 0.15 {}
 T {FLOATING CURRENT SOURCES} -20 690 0 0 0.3 0.3 {}
 T {BOTTOM FOLD SINKS AND CASCODES} -20 1190 0 0 0.3 0.3 {}
 T {L 5 for matching} 40 1240 0 0 0.15 0.15 {}
-T {fast units, three times MCMN} 440 1240 0 0 0.15 0.15 {}
-T {slow units, three times MSCN} 840 1240 0 0 0.15 0.15 {}
+T {three times MCMN} 440 1240 0 0 0.15 0.15 {}
 T {CMFB INPUT DIODES} -20 1990 0 0 0.3 0.3 {}
-T {L 4 carries the transfer at high output resistance} 840 2040 0 0 0.15 0.15 {}
 T {CASCODE GATES} -20 2490 0 0 0.3 0.3 {}
 T {Each gate diode runs at its cascode's density on a triode device, so the fold sources keep a drop that tracks their own saturation voltage.} -20 2440 0 0 0.15 0.15 {}
 T {cascode density} 40 2540 0 0 0.15 0.15 {}
@@ -40,205 +37,173 @@ C {devices/opin.sym} -400 -40 0 0 {name=p13 lab=gpp}
 C {devices/opin.sym} -400 -10 0 0 {name=p14 lab=gpm}
 C {devices/opin.sym} -400 20 0 0 {name=p15 lab=gnp}
 C {devices/opin.sym} -400 50 0 0 {name=p16 lab=gnm}
-C {devices/iopin.sym} -400 80 0 0 {name=p17 lab=cmps}
-C {devices/iopin.sym} -400 110 0 0 {name=p18 lab=cmns}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MTFP W=120 L=5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ftp}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MTCP W=21 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MTCP W=60 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=cmp}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=ftp}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MTSP W=120 L=4 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=cmps}
-C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=ftp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MPCP W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=ftp}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=pcas}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=gpp}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MPCP W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=ftp}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pcas}
-C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=gpp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MTFM W=120 L=5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=pb}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=ftm}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MTFM W=120 L=5 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MTCM W=60 L=1 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=vdd}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=pb}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=cmp}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=ftm}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MTCM W=21 L=1 nf=3 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=cmp}
-C {devices/lab_pin.sym} 20 330 0 1 {name=l23 lab=ftm}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MPCM W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 270 0 1 {name=l21 lab=ftm}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l22 lab=pcas}
+C {devices/lab_pin.sym} 20 330 0 1 {name=l23 lab=gpm}
 C {devices/lab_pin.sym} 20 300 0 1 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 300 0 0 {name=MTSM W=120 L=4 nf=6 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 1 {name=l25 lab=vdd}
-C {devices/lab_pin.sym} 380 300 0 0 {name=l26 lab=cmps}
-C {devices/lab_pin.sym} 420 330 0 1 {name=l27 lab=ftm}
-C {devices/lab_pin.sym} 420 300 0 1 {name=l28 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 300 0 0 {name=MPCM W=480 L=1.5 nf=24 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 270 0 1 {name=l29 lab=ftm}
-C {devices/lab_pin.sym} 780 300 0 0 {name=l30 lab=pcas}
-C {devices/lab_pin.sym} 820 330 0 1 {name=l31 lab=gpm}
-C {devices/lab_pin.sym} 820 300 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 800 0 0 {name=MFPP W=11 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l33 lab=gpp}
-C {devices/lab_pin.sym} -20 800 0 0 {name=l34 lab=fsp}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l35 lab=gnp}
-C {devices/lab_pin.sym} 20 800 0 1 {name=l36 lab=vdd}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l25 lab=gpp}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l26 lab=fsp}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l27 lab=gnp}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 800 0 0 {name=MFNP W=5.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 770 0 1 {name=l37 lab=gpp}
-C {devices/lab_pin.sym} 380 800 0 0 {name=l38 lab=fsn}
-C {devices/lab_pin.sym} 420 830 0 1 {name=l39 lab=gnp}
-C {devices/lab_pin.sym} 420 800 0 1 {name=l40 lab=vss}
+C {devices/lab_pin.sym} 420 770 0 1 {name=l29 lab=gpp}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l30 lab=fsn}
+C {devices/lab_pin.sym} 420 830 0 1 {name=l31 lab=gnp}
+C {devices/lab_pin.sym} 420 800 0 1 {name=l32 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 800 0 0 {name=MFPM W=11 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 770 0 1 {name=l41 lab=gpm}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l42 lab=fsp}
-C {devices/lab_pin.sym} 820 830 0 1 {name=l43 lab=gnm}
-C {devices/lab_pin.sym} 820 800 0 1 {name=l44 lab=vdd}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l33 lab=gpm}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l34 lab=fsp}
+C {devices/lab_pin.sym} 820 830 0 1 {name=l35 lab=gnm}
+C {devices/lab_pin.sym} 820 800 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 800 0 0 {name=MFNM W=5.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 770 0 1 {name=l45 lab=gpm}
-C {devices/lab_pin.sym} 1180 800 0 0 {name=l46 lab=fsn}
-C {devices/lab_pin.sym} 1220 830 0 1 {name=l47 lab=gnm}
-C {devices/lab_pin.sym} 1220 800 0 1 {name=l48 lab=vss}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l37 lab=gpm}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l38 lab=fsn}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l39 lab=gnm}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1300 0 0 {name=MBFP W=50 L=5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1270 0 1 {name=l49 lab=fbp}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l50 lab=nb}
-C {devices/lab_pin.sym} 20 1330 0 1 {name=l51 lab=vss}
-C {devices/lab_pin.sym} 20 1300 0 1 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MBCP W=8.4 L=1 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1270 0 1 {name=l53 lab=fbp}
-C {devices/lab_pin.sym} 380 1300 0 0 {name=l54 lab=cmn}
-C {devices/lab_pin.sym} 420 1330 0 1 {name=l55 lab=vss}
-C {devices/lab_pin.sym} 420 1300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1300 0 0 {name=MBSP W=45 L=4 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1270 0 1 {name=l57 lab=fbp}
-C {devices/lab_pin.sym} 780 1300 0 0 {name=l58 lab=cmns}
-C {devices/lab_pin.sym} 820 1330 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 820 1300 0 1 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MNCP W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1270 0 1 {name=l61 lab=gnp}
-C {devices/lab_pin.sym} 1180 1300 0 0 {name=l62 lab=ncas}
-C {devices/lab_pin.sym} 1220 1330 0 1 {name=l63 lab=fbp}
-C {devices/lab_pin.sym} 1220 1300 0 1 {name=l64 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1300 0 0 {name=MBFM W=50 L=5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1270 0 1 {name=l65 lab=fbm}
-C {devices/lab_pin.sym} 1580 1300 0 0 {name=l66 lab=nb}
-C {devices/lab_pin.sym} 1620 1330 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 1620 1300 0 1 {name=l68 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=MBCM W=8.4 L=1 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1570 0 1 {name=l69 lab=fbm}
-C {devices/lab_pin.sym} -20 1600 0 0 {name=l70 lab=cmn}
-C {devices/lab_pin.sym} 20 1630 0 1 {name=l71 lab=vss}
-C {devices/lab_pin.sym} 20 1600 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1600 0 0 {name=MBSM W=45 L=4 nf=3 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 1570 0 1 {name=l73 lab=fbm}
-C {devices/lab_pin.sym} 380 1600 0 0 {name=l74 lab=cmns}
-C {devices/lab_pin.sym} 420 1630 0 1 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 420 1600 0 1 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1600 0 0 {name=MNCM W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1570 0 1 {name=l77 lab=gnm}
-C {devices/lab_pin.sym} 780 1600 0 0 {name=l78 lab=ncas}
-C {devices/lab_pin.sym} 820 1630 0 1 {name=l79 lab=fbm}
-C {devices/lab_pin.sym} 820 1600 0 1 {name=l80 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MCMP W=7 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2070 0 1 {name=l81 lab=vdd}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l82 lab=cmp}
-C {devices/lab_pin.sym} 20 2130 0 1 {name=l83 lab=cmp}
-C {devices/lab_pin.sym} 20 2100 0 1 {name=l84 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCMN W=2.8 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2070 0 1 {name=l85 lab=cmn}
-C {devices/lab_pin.sym} 380 2100 0 0 {name=l86 lab=cmn}
-C {devices/lab_pin.sym} 420 2130 0 1 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 420 2100 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2100 0 0 {name=MSCP W=40 L=4 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2070 0 1 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 780 2100 0 0 {name=l90 lab=cmps}
-C {devices/lab_pin.sym} 820 2130 0 1 {name=l91 lab=cmps}
-C {devices/lab_pin.sym} 820 2100 0 1 {name=l92 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MSCN W=15 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2070 0 1 {name=l93 lab=cmns}
-C {devices/lab_pin.sym} 1180 2100 0 0 {name=l94 lab=cmns}
-C {devices/lab_pin.sym} 1220 2130 0 1 {name=l95 lab=vss}
-C {devices/lab_pin.sym} 1220 2100 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l41 lab=fbp}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l42 lab=nb}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MBCP W=24 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1270 0 1 {name=l45 lab=fbp}
+C {devices/lab_pin.sym} 380 1300 0 0 {name=l46 lab=cmn}
+C {devices/lab_pin.sym} 420 1330 0 1 {name=l47 lab=vss}
+C {devices/lab_pin.sym} 420 1300 0 1 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1300 0 0 {name=MNCP W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1270 0 1 {name=l49 lab=gnp}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l50 lab=ncas}
+C {devices/lab_pin.sym} 820 1330 0 1 {name=l51 lab=fbp}
+C {devices/lab_pin.sym} 820 1300 0 1 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1300 0 0 {name=MBFM W=50 L=5 nf=5 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1270 0 1 {name=l53 lab=fbm}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l54 lab=nb}
+C {devices/lab_pin.sym} 1220 1330 0 1 {name=l55 lab=vss}
+C {devices/lab_pin.sym} 1220 1300 0 1 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1300 0 0 {name=MBCM W=24 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1270 0 1 {name=l57 lab=fbm}
+C {devices/lab_pin.sym} 1580 1300 0 0 {name=l58 lab=cmn}
+C {devices/lab_pin.sym} 1620 1330 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 1620 1300 0 1 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=MNCM W=240 L=1.5 nf=24 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l61 lab=gnm}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l62 lab=ncas}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l63 lab=fbm}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MCMP W=20 L=1 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2070 0 1 {name=l65 lab=vdd}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l66 lab=cmp}
+C {devices/lab_pin.sym} 20 2130 0 1 {name=l67 lab=cmp}
+C {devices/lab_pin.sym} 20 2100 0 1 {name=l68 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCMN W=8 L=1 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 2070 0 1 {name=l69 lab=cmn}
+C {devices/lab_pin.sym} 380 2100 0 0 {name=l70 lab=cmn}
+C {devices/lab_pin.sym} 420 2130 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 420 2100 0 1 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2600 0 0 {name=MPCAS W=40 L=1.5 nf=2 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2570 0 1 {name=l97 lab=pcr}
-C {devices/lab_pin.sym} -20 2600 0 0 {name=l98 lab=pcas}
-C {devices/lab_pin.sym} 20 2630 0 1 {name=l99 lab=pcas}
-C {devices/lab_pin.sym} 20 2600 0 1 {name=l100 lab=vdd}
+C {devices/lab_pin.sym} 20 2570 0 1 {name=l73 lab=pcr}
+C {devices/lab_pin.sym} -20 2600 0 0 {name=l74 lab=pcas}
+C {devices/lab_pin.sym} 20 2630 0 1 {name=l75 lab=pcas}
+C {devices/lab_pin.sym} 20 2600 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2600 0 0 {name=MPCR W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 2570 0 1 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 380 2600 0 0 {name=l102 lab=pcas}
-C {devices/lab_pin.sym} 420 2630 0 1 {name=l103 lab=pcr}
-C {devices/lab_pin.sym} 420 2600 0 1 {name=l104 lab=vdd}
+C {devices/lab_pin.sym} 420 2570 0 1 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 380 2600 0 0 {name=l78 lab=pcas}
+C {devices/lab_pin.sym} 420 2630 0 1 {name=l79 lab=pcr}
+C {devices/lab_pin.sym} 420 2600 0 1 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 2600 0 0 {name=MPCASS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 2570 0 1 {name=l105 lab=pcas}
-C {devices/lab_pin.sym} 780 2600 0 0 {name=l106 lab=nb}
-C {devices/lab_pin.sym} 820 2630 0 1 {name=l107 lab=vss}
-C {devices/lab_pin.sym} 820 2600 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l81 lab=pcas}
+C {devices/lab_pin.sym} 780 2600 0 0 {name=l82 lab=nb}
+C {devices/lab_pin.sym} 820 2630 0 1 {name=l83 lab=vss}
+C {devices/lab_pin.sym} 820 2600 0 1 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2600 0 0 {name=MNCAS W=22 L=1.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 2570 0 1 {name=l109 lab=ncas}
-C {devices/lab_pin.sym} 1180 2600 0 0 {name=l110 lab=ncas}
-C {devices/lab_pin.sym} 1220 2630 0 1 {name=l111 lab=ncr}
-C {devices/lab_pin.sym} 1220 2600 0 1 {name=l112 lab=vss}
+C {devices/lab_pin.sym} 1220 2570 0 1 {name=l85 lab=ncas}
+C {devices/lab_pin.sym} 1180 2600 0 0 {name=l86 lab=ncas}
+C {devices/lab_pin.sym} 1220 2630 0 1 {name=l87 lab=ncr}
+C {devices/lab_pin.sym} 1220 2600 0 1 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2600 0 0 {name=MNCR W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 2570 0 1 {name=l113 lab=ncr}
-C {devices/lab_pin.sym} 1580 2600 0 0 {name=l114 lab=ncas}
-C {devices/lab_pin.sym} 1620 2630 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1620 2600 0 1 {name=l116 lab=vss}
+C {devices/lab_pin.sym} 1620 2570 0 1 {name=l89 lab=ncr}
+C {devices/lab_pin.sym} 1580 2600 0 0 {name=l90 lab=ncas}
+C {devices/lab_pin.sym} 1620 2630 0 1 {name=l91 lab=vss}
+C {devices/lab_pin.sym} 1620 2600 0 1 {name=l92 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2900 0 0 {name=MNCASS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2870 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} -20 2900 0 0 {name=l118 lab=pb}
-C {devices/lab_pin.sym} 20 2930 0 1 {name=l119 lab=ncas}
-C {devices/lab_pin.sym} 20 2900 0 1 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 20 2870 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} -20 2900 0 0 {name=l94 lab=pb}
+C {devices/lab_pin.sym} 20 2930 0 1 {name=l95 lab=ncas}
+C {devices/lab_pin.sym} 20 2900 0 1 {name=l96 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3370 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=l122 lab=fs1}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l123 lab=fs1}
-C {devices/lab_pin.sym} 20 3400 0 1 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 20 3370 0 1 {name=l97 lab=vdd}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=fs1}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=fs1}
+C {devices/lab_pin.sym} 20 3400 0 1 {name=l100 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l125 lab=fs1}
-C {devices/lab_pin.sym} 380 3400 0 0 {name=l126 lab=fsp}
-C {devices/lab_pin.sym} 420 3430 0 1 {name=l127 lab=fsp}
-C {devices/lab_pin.sym} 420 3400 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=fs1}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=fsp}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l103 lab=fsp}
+C {devices/lab_pin.sym} 420 3400 0 1 {name=l104 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3400 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3370 0 1 {name=l129 lab=fsp}
-C {devices/lab_pin.sym} 780 3400 0 0 {name=l130 lab=en}
-C {devices/lab_pin.sym} 820 3430 0 1 {name=l131 lab=fsps}
-C {devices/lab_pin.sym} 820 3400 0 1 {name=l132 lab=vss}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=fsp}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=en}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=fsps}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l108 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3370 0 1 {name=l133 lab=fsps}
-C {devices/lab_pin.sym} 1180 3400 0 0 {name=l134 lab=nb}
-C {devices/lab_pin.sym} 1220 3430 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1220 3400 0 1 {name=l136 lab=vss}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=fsps}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l110 lab=nb}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l112 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3370 0 1 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} 1580 3400 0 0 {name=l138 lab=en}
-C {devices/lab_pin.sym} 1620 3430 0 1 {name=l139 lab=fsp}
-C {devices/lab_pin.sym} 1620 3400 0 1 {name=l140 lab=vdd}
+C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=vdd}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=en}
+C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=fsp}
+C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3670 0 1 {name=l141 lab=fn1}
-C {devices/lab_pin.sym} -20 3700 0 0 {name=l142 lab=fn1}
-C {devices/lab_pin.sym} 20 3730 0 1 {name=l143 lab=vss}
-C {devices/lab_pin.sym} 20 3700 0 1 {name=l144 lab=vss}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=fn1}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=fn1}
+C {devices/lab_pin.sym} 20 3730 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 20 3700 0 1 {name=l120 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3700 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3670 0 1 {name=l145 lab=fsn}
-C {devices/lab_pin.sym} 380 3700 0 0 {name=l146 lab=fsn}
-C {devices/lab_pin.sym} 420 3730 0 1 {name=l147 lab=fn1}
-C {devices/lab_pin.sym} 420 3700 0 1 {name=l148 lab=vss}
+C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=fsn}
+C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=fsn}
+C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=fn1}
+C {devices/lab_pin.sym} 420 3700 0 1 {name=l124 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3700 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3670 0 1 {name=l149 lab=fsns}
-C {devices/lab_pin.sym} 780 3700 0 0 {name=l150 lab=enb}
-C {devices/lab_pin.sym} 820 3730 0 1 {name=l151 lab=fsn}
-C {devices/lab_pin.sym} 820 3700 0 1 {name=l152 lab=vdd}
+C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=fsns}
+C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=enb}
+C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=fsn}
+C {devices/lab_pin.sym} 820 3700 0 1 {name=l128 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3670 0 1 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 1180 3700 0 0 {name=l154 lab=pb}
-C {devices/lab_pin.sym} 1220 3730 0 1 {name=l155 lab=fsns}
-C {devices/lab_pin.sym} 1220 3700 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 1180 3700 0 0 {name=l130 lab=pb}
+C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=fsns}
+C {devices/lab_pin.sym} 1220 3700 0 1 {name=l132 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3670 0 1 {name=l157 lab=fsn}
-C {devices/lab_pin.sym} 1580 3700 0 0 {name=l158 lab=enb}
-C {devices/lab_pin.sym} 1620 3730 0 1 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 1620 3700 0 1 {name=l160 lab=vss}
+C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=fsn}
+C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=enb}
+C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vss}

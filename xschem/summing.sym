@@ -54,9 +54,3 @@ T {gnp} 125 86 0 1 0.2 0.2 {}
 B 5 147.5 107.5 152.5 112.5 {name=gnm dir=out}
 L 4 130 110 150 110 {}
 T {gnm} 125 106 0 1 0.2 0.2 {}
-B 5 -152.5 -32.5 -147.5 -27.5 {name=cmps dir=inout}
-L 7 -150 -30 -130 -30 {}
-T {cmps} -125 -34 0 0 0.2 0.2 {}
-B 5 -152.5 -12.5 -147.5 -7.5 {name=cmns dir=inout}
-L 7 -150 -10 -130 -10 {}
-T {cmns} -125 -14 0 0 0.2 0.2 {}
