@@ -88,7 +88,11 @@ Gain at ff_hot
   needs only about 1 V of gate drive, which is all the room left for the top fold source and its
   cascode. Both cascodes run in triode at ff_hot and the DC gain falls to 36.5 dB, which moves the
   closed-loop gain error of the wake bench to 2.7%. Wider cascodes and cascode gate diodes gained
-  less than 1 dB. This stays open in ``signoff/pending``.
+  less than 1 dB. The cascode gates now come from diodes at the cascodes' own density stacked on
+  triode devices, so the fold sources' drop follows their saturation voltage over the corners, and
+  the cascodes are twice as wide at L = 1.5 um. Both fold sources and both cascodes keep 0.10 V or
+  more above saturation at every corner with the input common mode at vocm (see the next entries
+  for the figures).
 
 Output not settled at ready on a slow ramp, slow and hot
   With vdd ramped over 40 us and en high, bias_ok rises near 2.7 V at ss_hot, and ready follows at
@@ -122,3 +126,52 @@ Level shifters undefined with vccd absent
   power-down, 80 to 170 nA while enabled, and the shifter delay at ss_cold with 3.6 V went from
   1.71 to 2.13 ns. The supply-order bench now holds every enable below 0.02% of vdd until the
   sequencer raises it.
+
+CMFB error amplifier starved at ff_hot with 3.0 V
+  The first differential-difference amplifier of the CMFB had pairs of W/L = 6/8 and PMOS loads
+  of 4/8. At ff_hot with 3.0 V the loads needed 2.4 V of gate drive, so the diode node sat at
+  0.62 V, the pairs ran in triode, and their tail sat 60 mV below saturation. The output common
+  mode then stood 135 mV below vocm over the whole input range (``branch`` at ff_hot with
+  ``--at vdd=3.0``, schematic). The pairs are now 24/4 and the loads 14/8, which put the diode
+  node near vocm and the tail 0.2 V above saturation.
+
+Output common mode sagged 24 mV at full swing
+  With undegenerated pairs the DDA weighs the common-mode error by each pair's slope, which falls
+  to zero when a pair steers fully near the peaks of a full-swing output. The slow loop then held
+  the common mode right only near the zero crossings, and at tt the output common mode sagged by
+  up to 24 mV over each half period (``cm_swing`` at tt, schematic). Each DDA pair now has a split
+  tail with 100 kOhm between its sources and sees 0.15 of the output swing through its attenuator,
+  so it stays linear to the rails. A second gain stage with a Miller capacitor makes up the gain
+  lost to the degeneration, and the figure fell to 3.4 mV at tt.
+
+Common-mode loop notch in the N-P transitions
+  With the DDA as an integrator driving the CMFB's reference input, a Miller capacitor of 8 x 8 um
+  made the slow path as strong as the fast pair near 9 MHz. In the transitions, where the input
+  stage's own common-mode transconductance lowers the fast path, the two paths cancelled there and
+  the common-mode loop crossed unity at 8 MHz with 16 degrees (``cmloop`` at tt). The capacitor is
+  now 18 x 18 um, which moves the slow path's corner to about 1.5 MHz.
+
+Common-mode loop gain read as negative at 1 kHz
+  The DDA's integrating path puts a pole near 1 kHz in the common-mode loop, so its phase passes
+  -90 degrees before the old sweep start of 1 kHz and the margin finder refused the record. The
+  cmloop sweep now starts at 1 Hz.
+
+CMFB fold units at L = 2 um slowed the common-mode loop
+  The CMFB-controlled fold units at L = 1 um limited the fold node's resistance at ff_hot. At
+  L = 2 um the DC gain there rose by 5 dB, but the mirror gate node carried four times the gate
+  area and the common-mode loop kept only 22 degrees at tt (at L = 1.5 um, 35 degrees).
+
+Split CMFB units railed the outputs after out_en
+  The CMFB units were then split. A slow pair driven by the DDA carried the N-to-P transfer on
+  units at L = 4 um, and a fast degenerated pair kept short units at a third of the old current
+  for the loop's bandwidth. This held every DC and AC row and added 1.8 dB at ff_hot, but in the
+  wake bench the fast pair's range was too small to hold the common mode when out_en released the
+  outputs. Both outputs ran to a rail, the DDA wound up while they were there, and the outputs
+  relaxed from rail to rail every 250 ns (``wake`` at tt, schematic). The split was taken out, and
+  the single degenerated pair on short units stays.
+
+Cascodes at L = 2 um lost 10 dB slow and cold
+  Cascodes at L = 2 um raised the DC gain at ff_hot to 70 dB but dropped it at ss_cold from 78 to
+  61 dB, with the same operating point and both cascodes well saturated. The cause was not found.
+  At L = 1.5 um the gain is 80 dB at ss_cold and 70 dB at ff_hot (open loop at the mid common mode,
+  schematic), and the cascodes stay there.

@@ -133,10 +133,10 @@ SUMMING["groups"] = [
     ]),
     ("BOTTOM FOLD SINKS AND CASCODES", "", [
         nfet("MBFP", "fbp", "nb", "vss", "vss", 50, 5, 5, "L 5 for matching"),
-        nfet("MBCP", "fbp", "cmn", "vss", "vss", 24, 1, 4, "three times MCMN"),
+        nfet("MBCP", "fbp", "cmn", "vss", "vss", 24, 1, 6, "three times MCMN"),
         nfet("MNCP", "gnp", "ncas", "fbp", "vss", 240, 1.5, 24),
         nfet("MBFM", "fbm", "nb", "vss", "vss", 50, 5, 5),
-        nfet("MBCM", "fbm", "cmn", "vss", "vss", 24, 1, 4),
+        nfet("MBCM", "fbm", "cmn", "vss", "vss", 24, 1, 6),
         nfet("MNCM", "gnm", "ncas", "fbm", "vss", 240, 1.5, 24),
     ]),
     ("CMFB INPUT DIODES", "", [
@@ -247,11 +247,11 @@ CMFB["groups"] = [
         pfet("MDOX", "dx", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
     ]),
     ("FAST PAIR", "", [
-        nfet("MSENSE", "cmp", "sense", "tail_p", "tail_p", 10, 1, 1),
-        nfet("MREF", "mirror", "dx", "tail_m", "tail_m", 10, 1, 1),
+        nfet("MSENSE", "cmp", "sense", "tail_p", "tail_p", 60, 1, 6, "wide, so the tails stay saturated when fully steered"),
+        nfet("MREF", "mirror", "dx", "tail_m", "tail_m", 60, 1, 6),
         nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 12, 2, 3),
         nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 12, 2, 3),
-        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 34, "16 kOhm sets the loop gm, not the pair current"),
+        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 43, "20 kOhm sets the loop gm, not the pair current"),
         nfet("MTSWP", "tail_p", "cmfb_en", "tail_src_p", "vss", 8, 0.5, 1),
         nfet("MTSWM", "tail_m", "cmfb_en", "tail_src_m", "vss", 8, 0.5, 1),
     ]),

@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 20 1270 0 1 {name=l41 lab=fbp}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l42 lab=nb}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l44 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MBCP W=24 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 1300 0 0 {name=MBCP W=24 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1270 0 1 {name=l45 lab=fbp}
 C {devices/lab_pin.sym} 380 1300 0 0 {name=l46 lab=cmn}
 C {devices/lab_pin.sym} 420 1330 0 1 {name=l47 lab=vss}
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1220 1270 0 1 {name=l53 lab=fbm}
 C {devices/lab_pin.sym} 1180 1300 0 0 {name=l54 lab=nb}
 C {devices/lab_pin.sym} 1220 1330 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 1300 0 1 {name=l56 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1300 0 0 {name=MBCM W=24 L=1 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1300 0 0 {name=MBCM W=24 L=1 nf=6 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1270 0 1 {name=l57 lab=fbm}
 C {devices/lab_pin.sym} 1580 1300 0 0 {name=l58 lab=cmn}
 C {devices/lab_pin.sym} 1620 1330 0 1 {name=l59 lab=vss}
