@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim wake signoff test unit crossings headroom clean
+.PHONY: all netlists layout extract sim wake signoff test unit crossings headroom offset-contributions clean
 .SECONDARY:
 
 all: netlists
@@ -22,6 +22,21 @@ $(NETLIST_DIR)/raw/%.spice: xschem/%.sch xschem/%.sym
 
 $(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/raw/%.spice tools/wire_loads.py
 	python3 tools/wire_loads.py $< $@
+
+# LAYOUT
+# Magic draws the input core from its script; the .mag and .gds are built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/input_stage.mag
+
+build/layout/input_stage.mag: layout/input_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Extraction and LVS of the core alone, in seconds, while drawing
+extract: layout $(NETLIST_DIR)/raw/input_stage.spice
+	signoff extract signoff/core.toml input_stage
 
 # ONE BENCH AT ONE CORNER
 sim: netlists build/sim/wake_sequencer
@@ -66,6 +81,13 @@ headroom: netlists
 	python3 tools/headroom_table.py --reasons tools/headroom_reasons.toml --out doc/headroom.rst \
 	  --command '$(HEADROOM_SIM) --corner CORNER [--at vdd=3.0] --out build/headroom/RUN' \
 	  $(foreach run,ss_cold ss_hot ff_hot ff_hot_vdd_3.0,$(call HEADROOM_RECORD,$(run)))
+
+# OFFSET CONTRIBUTIONS
+# Fixed-seed offset samples with mismatch on one group of devices at a time; outside CI, about 20 min
+# on two cores. OFFSET_FLAGS=--schematic keeps the schematic core once the layout is in the configuration.
+OFFSET_FLAGS ?=
+offset-contributions: netlists
+	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)
 
 # SEQUENCER FOR D_COSIM
 build/sim/wake_sequencer: rtl/wake_sequencer.sv
