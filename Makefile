@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists layout extract sim wake signoff test unit crossings headroom offset-contributions clean
+.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom offset-contributions clean
 .SECONDARY:
 
 all: netlists
@@ -33,6 +33,12 @@ build/layout/input_stage.mag: layout/input_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the core for the documents, from the GDS that Magic writes beside the .mag
+layout-image: doc/input_stage.png
+
+doc/input_stage.png: build/layout/input_stage.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/input_stage.gds $@
 
 # Extraction and LVS of the core alone, in seconds, while drawing
 extract: layout $(NETLIST_DIR)/raw/input_stage.spice
