@@ -120,6 +120,14 @@ proc strap {name net side} {
     return $y
 }
 
+# Bus heights in a row: 0.7 um inside either edge, or its middle
+proc level {name which} {
+    global rows
+    set y0 [dict get [dict get $rows $name] y0]
+    set top [dict get [dict get $rows $name] top]
+    dict get [dict create low [expr {$y0 + 0.7}] mid [expr {($y0 + $top) / 2.0}] high [expr {$top - 0.7}]] $which
+}
+
 # Tap ring: tap diffusion, contact, li and m1 around a rectangle, bars of width w
 proc ring {kind x1 y1 x2 y2 {w 0.6}} {
     set tap [dict get {p mvpsubdiff n mvnsubdiff} $kind]
@@ -175,7 +183,13 @@ set xr [expr {$xc - (7 * $region + 6 * $lin) / 2.0}]
 set xpr [expr {$xc - (5 * $region + 4 * $lin) / 2.0}]
 
 # TRUNKS (m3, vertical)
-array set trunk {inp -4 dnp -5 dpp -6 tn -7 nb -8 inm 52 dnm 53 dpm 54 za 55 zx 56 tp 57 pb 58 vdd 59 vss 60}
+# Left trunks sit outside the guard ring at x = -3.4, right ones start 0.82 um outside its far side
+set east [expr {$x0 + $span + 4.7}]
+array set trunk {inp -4 dnp -5 dpp -6 tn -7 nb -8}
+foreach net {inm dnm dpm za zx tp pb vdd vss} {
+    set trunk($net) $east
+    set east [expr {$east + 1}]
+}
 
 # N TAIL: 16 units of 8 Iref and 2 that take back the zener reference, one row
 set regions {}
@@ -200,11 +214,13 @@ tap2 nb $y [expr {[lindex $xs 0] + 1}]
 # below, so every device shares the array's centroid. Dummies close each row.
 set yn 9.5
 row nrb $xr $yn n $wrn $lin {{tn db} {za b} {za b} {za b} {za b} {tn db}} {tn tn zx tn za tn tn}
-row npair $x0 [expr {$yn + 6.0}] n $wn $lin \
+set ynp [expr {$yn + $wrn + 1.6}]
+row npair $x0 $ynp n $wn $lin \
     {{tn dt} {inp t} {inp t} {inm b} {inm b} {inm b} {inm b} {inp t} {inp t} {tn dt}} \
     {tn tn dnp tn dnm tn dnm tn dnp tn tn}
-row nrt $xr [expr {$yn + 11.5}] n $wrn $lin {{tn dt} {za t} {za t} {za t} {za t} {tn dt}} {tn tn za tn zx tn tn}
-set ntop [expr {$yn + 11.5 + $wrn + 0.65}]
+set ynt [expr {$ynp + $wn + 1.5}]
+row nrt $xr $ynt n $wrn $lin {{tn dt} {za t} {za t} {za t} {za t} {tn dt}} {tn tn za tn zx tn tn}
+set ntop [expr {$ynt + $wrn + 0.65}]
 
 # p-tap ring on tn, then the n-well ring on the deep n-well's edge, tied to vdd
 set a1 [expr {$x0 - 1.1}]; set a2 [expr {$x0 + $span + 1.1}]
@@ -217,7 +233,7 @@ box {*}[lmap v [grow $g] {format %.3fum $v}]
 erase nwell
 r dnwell {*}[grow [expr {$g + 1.03}]]
 ring n {*}[grow [expr {$g + 0.93}]]
-set yv [expr {$yn + 11.0}]
+set yv [expr {$ynp + $wn + 1.0}]
 via1 [expr {$a2 + $g + 0.63}] $yv
 tap2 vdd $yv [expr {$a2 + $g + 0.63}]
 
@@ -228,17 +244,18 @@ set c2 [expr {$a2 + $gv + 0.6}]
 ring p $c1 -1.75 $c2 [expr {$b1 - $gv}]
 ring p $c1 [expr {$b1 - $gv - 0.6}] $c2 [expr {$b2 + $gv + 0.6}]
 
-foreach {name net y} {nrb tn 10.2 npair tn 16.2 nrt tn 21.7} {
+foreach {name net y} [list nrb tn [level nrb low] npair tn [level npair low] nrt tn [level nrt low]] {
     set ends [bus $name $net $y]
     hwire metal2 $y [expr {$a1 + 0.1}] [lindex $ends 0]
     via1 [expr {$a1 + 0.3}] $y
 }
-foreach {name net y} {nrb zx 11.7 nrb za 13.2 npair dnm 18.8 nrt za 23.2 nrt zx 24.7} {
+foreach {name net y} [list nrb zx [level nrb mid] nrb za [level nrb high] npair dnm [level npair high] \
+        nrt za [level nrt mid] nrt zx [level nrt high]] {
     set ends [bus $name $net $y]
     tap2 $net $y [lindex $ends 1]
 }
-set ends [bus npair dnp 17.5]
-tap2 dnp 17.5 [lindex $ends 0]
+set ends [bus npair dnp [level npair mid]]
+tap2 dnp [level npair mid] [lindex $ends 0]
 foreach {name net side} {nrb za b npair inp t npair inm b nrt za t} {
     set y [strap $name $net $side]
     set xs [lsort -real [lmap gate [dict get [dict get $rows $name] gates] x [lrange [dict get [dict get $rows $name] starts] 0 end-1] {
@@ -247,8 +264,9 @@ foreach {name net side} {nrb za b npair inp t npair inm b nrt za t} {
     via1 $end $y
     tap2 $net $y $end
 }
-via1 [expr {$a1 + 0.3}] 12.45
-tap2 tn 12.45 [expr {$a1 + 0.3}]
+set y [expr {$yn + 2.95}]
+via1 [expr {$a1 + 0.3}] $y
+tap2 tn $y [expr {$a1 + 0.3}]
 
 via1 [expr {$c2 - 0.3}] 2.0
 tap2 vss 2.0 [expr {$c2 - 0.3}]
@@ -344,7 +362,7 @@ via1 [expr {$d2 - 0.3}] $y
 tap2 vdd $y [expr {$d2 - 0.3}]
 
 # CLAMP IN ITS OWN N-WELL ON zx
-set xm 63.5
+set xm [expr {$trunk(inm) + 11.5}]
 set ym [expr {$b2 + $gv + 1.5}]
 row pclamp $xm $ym p 4 1 {{tp t}} {zx tn}
 r mvnsubdiff [expr {$xm - 1.3}] $ym [expr {$xm - 0.7}] [expr {$ym + 4}]
@@ -363,7 +381,7 @@ via1 [expr {$xm + $region + 1.0}] $y
 tap2 tp $y [expr {$xm + $region + 1.0}]
 
 # ZENER CAPACITOR: MIM, top plate on zx, bottom plate on vss
-set xk 63.0
+set xk [expr {$trunk(inm) + 11.0}]
 set yk 5.0
 r metal3 [expr {$xk - 0.14}] [expr {$yk - 0.14}] [expr {$xk + 7.14}] [expr {$yk + 7.14}]
 r mimcap $xk $yk [expr {$xk + 7}] [expr {$yk + 7}]
