@@ -89,7 +89,7 @@ headroom: netlists
 	  $(foreach run,ss_cold ss_hot ff_hot ff_hot_vdd_3.0,$(call HEADROOM_RECORD,$(run)))
 
 # OFFSET CONTRIBUTIONS
-# Fixed-seed offset samples with mismatch on one group of devices at a time; outside CI, about 20 min
+# Fixed-seed offset samples with mismatch on one group of devices at a time; outside CI, about 16 min
 # on two cores. OFFSET_FLAGS=--schematic keeps the schematic core once the layout is in the configuration.
 OFFSET_FLAGS ?=
 offset-contributions: netlists
