@@ -24,7 +24,7 @@ $(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/raw/%.spice tools/wire_loads.py
 	python3 tools/wire_loads.py $< $@
 
 # LAYOUT
-# Magic draws the input core from its script; the .mag and .gds are built, never committed.
+# Magic draws the input core from its script. The .mag and .gds are built, never committed.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/input_stage.mag
 
@@ -45,7 +45,7 @@ extract: layout $(NETLIST_DIR)/raw/input_stage.spice
 	signoff extract signoff/core.toml input_stage
 
 # ONE BENCH AT ONE CORNER
-sim: netlists build/sim/wake_sequencer
+sim: netlists layout build/sim/wake_sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB
@@ -60,14 +60,16 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists build/sim/wake_sequencer
+# Both configurations run even when the first fails, so that CI reports every check.
+signoff: netlists layout build/sim/wake_sequencer
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml; core=$$?; signoff run $(CONFIG); whole=$$?; \
+	  test $$core -eq 0 && test $$whole -eq 0
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-crossings: netlists build/sim/wake_sequencer
+crossings: netlists layout build/sim/wake_sequencer
 	python3 tools/crossings.py
 
 clean:
@@ -89,10 +91,10 @@ headroom: netlists
 	  $(foreach run,ss_cold ss_hot ff_hot ff_hot_vdd_3.0,$(call HEADROOM_RECORD,$(run)))
 
 # OFFSET CONTRIBUTIONS
-# Fixed-seed offset samples with mismatch on one group of devices at a time; outside CI, about 16 min
-# on two cores. OFFSET_FLAGS=--schematic keeps the schematic core once the layout is in the configuration.
+# Fixed-seed offset samples with mismatch on one group of devices at a time, outside CI, about
+# 16 min on two cores. OFFSET_FLAGS=--schematic simulates the schematic core in place of its layout.
 OFFSET_FLAGS ?=
-offset-contributions: netlists
+offset-contributions: netlists layout
 	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)
 
 # SEQUENCER FOR D_COSIM

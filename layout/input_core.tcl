@@ -1,6 +1,3 @@
-# Magic script: draws input_stage and writes build/layout/input_stage.mag
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/input_core.tcl
-
 drc off
 snap internal
 cellname rename (UNNAMED) input_stage
@@ -28,7 +25,7 @@ proc tap2 {net y x1} {
 
 # TRANSISTOR ROW
 # One diffusion strip: regions are the source and drain nets from left to right, gates are
-# {net side} between them. Side t or b puts the gate contact above or below the strip; dt and db
+# {net side} between them. Side t or b puts the gate contact above or below the strip. dt and db
 # do the same for a dummy, whose pad is tied to the outer region next to it.
 set region 0.62
 proc row {name x0 y0 kind wf l gates regions} {
@@ -105,7 +102,7 @@ proc bus {name net y} {
     return [list [lindex $xs 0] [lindex $xs end]]
 }
 
-# m1 strap over the gate pads of net on one side of a row, ends on m2 via pads; returns the strap's y
+# m1 strap over the gate pads of net on one side of a row, returning the strap's y
 proc strap {name net side} {
     global rows
     set info [dict get $rows $name]
