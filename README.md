@@ -63,6 +63,12 @@ specification or the design review states at another corner only.
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The present run ends in
 SIGNOFF OPEN: function_tt is met, and every row not met is open in `signoff/pending`.
 
+Since that run the sequencer waits longer for ready after a late bias_ok, and ramp_ready reads 0 ns
+at ss_hot and ff_hot (`signoff sim signoff/wisgm.toml ramp --corner ss_hot`, and `--corner ff_hot`).
+The project rows wake_rail_settle, wake_rail_ready_margin and supply_ramp_ready were added with
+their benches. Their figures, with the steps, zener-margin and common-mode-step benches at every
+corner, are in `runs/review_runs.md` (`make review-runs`).
+
 ## Blocks
 
 | Block | Source | Content |
@@ -91,6 +97,9 @@ SIGNOFF OPEN: function_tt is met, and every row not met is open in `signoff/pend
 
 The sequencer (`en`, `clk` at 50 MHz, `rst_n`, `ready`) releases bias_en, waits for bias_ok and at
 least 9 cycles, releases cmfb_en, then out_en 4 cycles later, and raises ready 8 cycles after out_en.
+When bias_ok comes more than 16 cycles after bias_en, as on a supply ramp with en high, ready waits
+20 cycles after out_en, because the amplifier then runs near the bias_ok trip, below 3.0 V, and
+settles more slowly.
 
 ## Set-up and use
 
@@ -107,11 +116,12 @@ bash .ci/run     # installs make, patch and pytest, then runs the test command, 
 ```
 
 `make test` runs the tests of the measurement code and then `signoff run signoff/wisgm.toml`.
-`make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner.
+`make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner. `make review-runs` runs the
+design review's own runs at their corners and writes `runs/review_runs.md`.
 
 ## Documents
 
 - `doc/design_review.rst`: the plan's review findings and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
-- `runs/`: the recorded sign-off run and CI time
+- `runs/`: the recorded sign-off run, CI time, crossings and the review's runs
