@@ -29,8 +29,10 @@ def branch_devices(devices, instances):
     joins an output stage's output to a supply.
     """
     signal = signal_devices(devices, instances)
-    folds = {device.drain for device in devices
-             if device.top_cell == INPUT_CELL and device.gate in INPUTS}
+    # An extracted pair may list a finger's drain and source either way round, so the fold node is
+    # the channel net that is not the pair's body (its tail).
+    folds = {net for device in devices if device.top_cell == INPUT_CELL and device.gate in INPUTS
+             for net in (device.drain, device.source) if net != device.body}
     if len(folds) != 4:
         raise MeasurementError(f"the input pairs drive {len(folds)} fold nodes, expected 4")
     stages = [instance for instance in instances if instance.cell == OUTPUT_CELL]

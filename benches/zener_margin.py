@@ -14,9 +14,16 @@ NGSPICE_MINUTES = 10
 STRIDE = 0.05
 ZENER_SHARE = 0.5   # points where the zener carries at least this share of its peak count as its region
 
-# Devices of the input stage by role, as named in its schematic
-ROLES = {"n_pair": "xinput.xmn1", "p_pair": "xinput.xmp1", "n_tail": "xinput.xmtn", "p_tail": "xinput.xmtp",
-         "zener": "xinput.xmc"}
+# Devices of the input stage by role: the name in its schematic, then polarity, gate and channel
+# nets, by which the fingers of the extracted core are found, since extraction drops the names
+CORE = "input_stage"
+ROLES = {
+    "n_pair": ("xinput.xmn1", "n", "inp", {"dnp", "tn"}),
+    "p_pair": ("xinput.xmp1", "p", "inp", {"dpp", "tp"}),
+    "n_tail": ("xinput.xmtn", "n", "nb", {"tn", "vss"}),
+    "p_tail": ("xinput.xmtp", "p", "pb", {"tp", "vdd"}),
+    "zener": ("xinput.xmc", "p", "zx", {"tn", "tp"}),
+}
 
 
 def common_modes(vdd):
@@ -24,14 +31,46 @@ def common_modes(vdd):
     return [round(index * STRIDE, 9) for index in range(count + 1)]
 
 
-def pick_devices(devices):
+def pick_devices(devices, instances):
+    """Each role's devices: the schematic's one device, or every finger of it in the extracted core."""
+    cores = [instance for instance in instances if instance.cell == CORE]
     found = {}
-    for role, name in ROLES.items():
+    for role, (name, polarity, gate, channel) in ROLES.items():
         chosen = [device for device in devices if device.name.lower() == name]
-        if len(chosen) != 1:
+        if len(chosen) > 1:
             raise MeasurementError(f"{len(chosen)} devices named {name}, expected one")
-        found[role] = chosen[0]
+        if not chosen and len(cores) == 1:
+            core = cores[0]
+
+            def net(local):
+                return core.nets.get(local, f"{core.path}.{local}")
+            ends = {net(local) for local in channel}
+            chosen = [device for device in devices if device.path.startswith(core.path + ".")
+                      and device.polarity == polarity and device.gate == net(gate)
+                      and {device.drain, device.source} == ends]
+        if not chosen:
+            raise MeasurementError(f"no device named {name}, nor a {polarity}fet of {CORE} with its gate on "
+                                   f"{gate} between {' and '.join(sorted(channel))}")
+        found[role] = chosen
     return found
+
+
+def role_values(roles, values):
+    """One point's values by role, from the values of every chosen device in the order of roles.
+
+    Currents add over a role's fingers. Voltages come from its first finger, since every finger of
+    a role shares its four nets.
+    """
+    count = sum(len(members) for members in roles.values())
+    if len(values) != count:
+        raise MeasurementError(f"{len(values)} device values for {count} devices")
+    point = {}
+    start = 0
+    for role, members in roles.items():
+        fingers = values[start:start + len(members)]
+        start += len(members)
+        point[role] = dict(fingers[0], id=sum(finger["id"] for finger in fingers))
+    return point
 
 
 def overdrive(values):
@@ -96,9 +135,9 @@ def main():
     try:
         environment = bench_environment()
         texts = [environment["netlist"].read_text(), (ROOT / "spice" / "wisgm.spice").read_text()]
-        _, devices, _ = read_circuit(texts)
-        roles = pick_devices(devices)
-        chosen = list(roles.values())
+        _, devices, instances = read_circuit(texts)
+        roles = pick_devices(devices, instances)
+        chosen = [device for members in roles.values() for device in members]
         targets = common_modes(environment["vdd"])
         environment["folder"].mkdir(parents=True, exist_ok=True)
         deck = write_deck(environment, chosen, targets)
@@ -106,7 +145,7 @@ def main():
         check_walk(text, environment["vdd"], targets)
         values = device_table(text, chosen, PARAMETERS, len(targets))
         fallback = transient_points(text)
-        table = [dict(zip(roles, point)) for point in values]
+        table = [role_values(roles, point) for point in values]
         rows = margin_rows(targets, table)
         figures = margin_figures(rows)
     except (MeasurementError, OSError) as error:

@@ -38,6 +38,15 @@ def test_side_without_a_cascode_fails():
         case_sides(text)
 
 
+def test_extracted_pair_fingers_in_either_order():
+    # Extraction may write a finger's source first; the fold node is still the net that is not the tail.
+    text = (CASES / "branch_cells.spice").read_text()
+    text = text.replace("xmn1 dnp inp tn tn", "xmn1 tn inp dnp tn").replace("xmp2 dpm inm tp tp", "xmp2 tp inm dpm tp")
+    sides = case_sides(text)
+    assert names(sides["outp"]["branch"]) == ["xsumming.xmncp", "xsumming.xmpcp"]
+    assert names(sides["outm"]["branch"]) == ["xsumming.xmncm", "xsumming.xmpcm"]
+
+
 def test_pairs_with_fewer_fold_nodes_fail():
     text = (CASES / "branch_cells.spice").read_text().replace("xmp2 dpm inm", "xmp2 dpp inm")
     with pytest.raises(MeasurementError, match="fold nodes"):

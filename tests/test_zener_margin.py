@@ -76,9 +76,41 @@ def test_rows_that_do_not_match_the_common_modes_fail():
 
 def test_missing_device_fails():
     text = (ROOT / "tests" / "cases" / "headroom_cells.spice").read_text()
-    _, devices, _ = circuit.read_circuit([text], top="top", path="xdut")
+    _, devices, instances = circuit.read_circuit([text], top="top", path="xdut")
     with pytest.raises(MeasurementError, match="xinput.xmn1"):
-        zener_margin.pick_devices(devices)
+        zener_margin.pick_devices(devices, instances)
+
+
+def extracted_core():
+    text = (ROOT / "tests" / "cases" / "zener_margin_core.spice").read_text()
+    _, devices, instances = circuit.read_circuit([text], top="top", path="xdut")
+    return devices, instances
+
+
+def test_extracted_fingers_are_found_by_their_nets():
+    roles = zener_margin.pick_devices(*extracted_core())
+    names = {role: [device.name for device in members] for role, members in roles.items()}
+    assert names == {"n_pair": ["xinput.x0", "xinput.x1"], "p_pair": ["xinput.x4"],
+                     "n_tail": ["xinput.x6", "xinput.x7"], "p_tail": ["xinput.x8"],
+                     "zener": ["xinput.x10", "xinput.x11"]}
+
+
+def test_a_core_without_its_zener_fails():
+    devices, instances = extracted_core()
+    devices = [device for device in devices if device.gate != "xdut.xinput.zx"]
+    with pytest.raises(MeasurementError, match="zx"):
+        zener_margin.pick_devices(devices, instances)
+
+
+def test_finger_currents_add_and_voltages_come_from_the_first():
+    roles = {"zener": [0, 1, 2], "n_pair": [3]}
+    values = [pmos(10e-6, 1.0, 0.9, 1.0, 0.1), pmos(20e-6, 1.0, 0.9, 1.0, 0.1), pmos(30e-6, 1.0, 0.9, 1.0, 0.1),
+              nmos(5e-6, 1.2, 1.0, 0.8, 0.1)]
+    point = zener_margin.role_values(roles, values)
+    assert point["zener"]["id"] == pytest.approx(-60e-6, rel=1e-12)
+    assert point["zener"]["vgs"] == -1.0 and point["n_pair"]["id"] == 5e-6
+    with pytest.raises(MeasurementError):
+        zener_margin.role_values(roles, values[:3])
 
 
 def test_common_modes_reach_the_supply_in_50_mv_steps():
