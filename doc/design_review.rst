@@ -125,7 +125,9 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - Medium
      - CI judges gm_ratio on the extracted core; the datasheet keeps the schematic figure with its
        run.
-     - The core is not drawn yet (pending ``core_layout``).
+     - ``core_gm`` (``signoff/core.toml``) and ``gm`` (``signoff/wisgm.toml``) on the extracted core
+       at every corner, and ``gm`` with ``--schematic`` for the schematic figure
+       (``doc/input_core.rst``).
 
 Second review
 -------------
