@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists sim wake signoff test unit crossings headroom review-runs clean
+.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom review-runs offset-contributions clean
 .SECONDARY:
 
 all: netlists
@@ -23,8 +23,29 @@ $(NETLIST_DIR)/raw/%.spice: xschem/%.sch xschem/%.sym
 $(NETLIST_DIR)/%.spice: $(NETLIST_DIR)/raw/%.spice tools/wire_loads.py
 	python3 tools/wire_loads.py $< $@
 
+# LAYOUT
+# Magic draws the input core from its script. The .mag and .gds are built, never committed.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/input_stage.mag
+
+build/layout/input_stage.mag: layout/input_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the core for the documents, from the GDS that Magic writes beside the .mag
+layout-image: doc/input_stage.png
+
+doc/input_stage.png: build/layout/input_stage.mag layout/render.py
+	$(PYTHON_EXE) layout/render.py build/layout/input_stage.gds $@
+
+# Extraction and LVS of the core alone, in seconds, while drawing
+extract: layout $(NETLIST_DIR)/raw/input_stage.spice
+	signoff extract signoff/core.toml input_stage
+
 # ONE BENCH AT ONE CORNER
-sim: netlists build/sim/wake_sequencer
+sim: netlists layout build/sim/wake_sequencer
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # MAIN JOB
@@ -39,19 +60,21 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists build/sim/wake_sequencer
+# Both configurations run even when the first fails, so that CI reports every check.
+signoff: netlists layout build/sim/wake_sequencer
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	signoff run signoff/core.toml; core=$$?; signoff run $(CONFIG); whole=$$?; \
+	  test $$core -eq 0 && test $$whole -eq 0
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
-crossings: netlists build/sim/wake_sequencer
+crossings: netlists layout build/sim/wake_sequencer
 	python3 tools/crossings.py
 
 # REVIEW RUNS
 # Outside CI: wake at source common mode 0 V and VDD, supply ramps of 100 ns and 10 us, into runs/.
-review-runs: netlists build/sim/wake_sequencer
+review-runs: netlists layout build/sim/wake_sequencer
 	python3 tools/review_runs.py
 
 clean:
@@ -71,6 +94,13 @@ headroom: netlists
 	python3 tools/headroom_table.py --reasons tools/headroom_reasons.toml --out doc/headroom.rst \
 	  --command '$(HEADROOM_SIM) --corner CORNER [--at vdd=3.0] --out build/headroom/RUN' \
 	  $(foreach run,ss_cold ss_hot ff_hot ff_hot_vdd_3.0,$(call HEADROOM_RECORD,$(run)))
+
+# OFFSET CONTRIBUTIONS
+# Fixed-seed offset samples with mismatch on one group of devices at a time, outside CI, about
+# 16 min on two cores. OFFSET_FLAGS=--schematic simulates the schematic core in place of its layout.
+OFFSET_FLAGS ?=
+offset-contributions: netlists layout
+	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)
 
 # SEQUENCER FOR D_COSIM
 build/sim/wake_sequencer: rtl/wake_sequencer.sv
