@@ -21,25 +21,36 @@ vsrc src 0 {vdd/2}
 .control
 set num_threads=1
 * P pair alone, both pairs, N pair alone
-* The noise gain is two, so the input offset is half the differential output. The figure is the
-* offset at the common mode where it is largest, with its sign.
+* The offset is read across the amplifier's own inputs, where the loop holds it to within the
+* output error over the open-loop gain. Half the differential output also holds the network's
+* resistor mismatch times the DC current each output drives at 0.1 and 0.9 VDD, so it is printed
+* apart as the loop error. Each figure is the worst common mode's, with its sign.
 let vocm_now = vddc / 2
 let worst = 0
+let worst_loop = 0
 foreach share 0.1 0.5 0.9
   let cm_now = vddc * $share
   let source_now = 2 * cm_now - vocm_now
   alter vsrc dc = $&source_now
   op
-  let here = (v(outp) - v(outm)) / 2 * 1e3
+  let here = (v(inp) - v(inm)) * 1e3
+  let loop_here = (v(outm) - v(outp)) / 2 * 1e3
   set here_text = "$&here"
+  set loop_text = "$&loop_here"
   setplot const
   let here = $here_text
+  let loop_here = $loop_text
   echo "vos_at_$share = $&here"
+  echo "loop_error_at_$share = $&loop_here"
   if abs(here) > abs(worst)
     let worst = here
+  end
+  if abs(loop_here) > abs(worst_loop)
+    let worst_loop = loop_here
   end
   destroy all
 end
 echo "vos_mv = $&worst"
+echo "loop_error_mv = $&worst_loop"
 .endc
 .end
