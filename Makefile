@@ -97,7 +97,7 @@ headroom: netlists
 
 # OFFSET CONTRIBUTIONS
 # Fixed-seed offset samples with mismatch on one group of devices at a time, outside CI, about
-# 16 min on two cores. OFFSET_FLAGS=--schematic simulates the schematic core in place of its layout.
+# 18 min on two cores. OFFSET_FLAGS=--schematic simulates the schematic core in place of its layout.
 OFFSET_FLAGS ?=
 offset-contributions: netlists layout
 	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)

@@ -218,7 +218,12 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
    * - R5
      - Offset sigma 20.4 mV at tt against the 3 mV stretch row.
      - High
-     - @R5_FIX@
+     - The bench's gain-one network was part of the figure, so the bench now reads the offset
+       across the amplifier's inputs: 12.2 mV at tt on the extracted core (``signoff sim
+       signoff/wisgm.toml offset --corner tt``). The fixed fold sources are at L = 5 um. The
+       CMFB-controlled units give 8.3 and 6.6 mV and stay at L = 1 um, because every longer trial
+       cost the common-mode loop more than its margin, and the row stays pending
+       (``doc/offset.rst``).
      - ``offset`` with 30 samples at tt (row ``offset_sigma``), the contribution table
        ``doc/offset.rst`` (``make offset-contributions``) and the wake bench under the same 30
        samples (``runs/mismatch_wake.md``).

@@ -175,3 +175,26 @@ Cascodes at L = 2 um lost 10 dB slow and cold
   61 dB, with the same operating point and both cascodes well saturated. The cause was not found.
   At L = 1.5 um the gain is 80 dB at ss_cold and 70 dB at ff_hot (open loop at the mid common mode,
   schematic), and the cascodes stay there.
+
+Offset bench counted the gain network's resistor mismatch
+  The offset bench first read the offset as half the differential output of the gain-one loop. At
+  input common modes of 0.1 and 0.9 VDD each output drives about 1.3 mA through its feedback
+  resistor, so the mismatch of the network's small res_high_po resistors added 20.3 mV sigma of
+  output error that is not an offset of the amplifier, and the row read 29.1 mV (``make
+  offset-contributions``, extracted core). The specification places the network in the bench, so
+  the bench now reads the differential voltage across the amplifier's inputs, where the row reads
+  12.2 mV, and prints the loop's output error apart as ``loop_error_mv``.
+
+CMFB-controlled units sized for matching slowed the common-mode loop
+  The CMFB-controlled fold units give 8.3 and 6.6 mV of the 12.2 mV offset sigma at tt, so they
+  were made longer one side at a time, each diode scaled with its units. The units' gate area loads
+  the CMFB's mirror gates, whose diodes run at a third of the units' current, and every trial cost
+  more common-mode loop margin than the row has at tt (``offset`` at tt with 30 samples and
+  ``cmloop`` at ff_cold and tt, extracted core):
+
+  - bottom units 24/1.5 with the diode at 8/1.5 gave 10.2 mV, with 39.1 and 43.2 degrees;
+  - bottom units 36/1.5 with the diode at 12/1.5 gave 10.3 mV, with 37.0 and 41.1 degrees;
+  - bottom units 48/2 with the diode at 16/2 gave 9.5 mV, with 31.6 and 35.6 degrees;
+  - top units 120/2 with the diode at 40/2 gave 10.1 mV, with 23.5 and 27.9 degrees.
+
+  The units stay at L = 1 um (43.8 and 47.4 degrees), and the offset row stays open.

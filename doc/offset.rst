@@ -2,37 +2,62 @@ Input offset
 ============
 
 The offset bench closes the amplifier at gain one in its 1 kOhm res_high_po network with zero
-differential input and reads the differential output at input common modes of 0.1, 0.5 and
-0.9 VDD. The input offset is half of it, since the noise gain is two, and the figure ``vos_mv`` is
-the offset at the common mode where it is largest in that sample. The specification's stretch row
-asks for a sigma of at most 3 mV over 30 fixed-seed mismatch samples at tt.
+differential input and solves the operating point at input common modes of 0.1, 0.5 and 0.9 VDD. At
+each point it reads the differential voltage across the amplifier's own inputs (``vos_at_0.1`` and
+so on), and ``vos_mv`` is the one at the common mode where it is largest in that sample. The
+specification's stretch row asks for a sigma of at most 3 mV over 30 fixed-seed mismatch samples at
+tt.
+
+What the row measures
+---------------------
+
+The specification places the 1 kOhm network in the closed-loop bench, which drives the amplifier,
+and the row asks for the amplifier's input offset. The network is therefore outside the measured
+circuit, and its own mismatch is not part of the row. It still matters to the bench, because at 0.1
+and 0.9 VDD the source common mode lies far from vocm and each output drives (VDD - 2 Vicm)/2 kOhm,
+about 1.3 mA at tt, through its feedback resistor. A mismatch between the small feedback resistors
+(W 1.41 um, L 3.14 um) turns that current into a differential output error, which half the
+differential output would report as an offset of 20.3 mV sigma.
+
+The bench therefore keeps the network, with its mismatch, its DC currents and the same common
+modes, and reads the offset where the loop holds it, across the amplifier's inputs. There the loop
+leaves the offset plus the differential output divided by the open-loop gain, which is below 0.06
+mV for the largest loop errors seen. Half the differential output is printed apart as
+``loop_error_mv`` (sign chosen so that it equals the offset where the network is exact), and the
+row does not read it. Earlier revisions of the bench printed only the loop error as ``vos_mv``, so
+their figures (20.4 mV in the design review, 18.7 mV before the summing circuit's redesign and 29.1
+mV on the present circuit) include the network. With mismatch on the amplifier alone the two
+readings are equal at every common mode, and with mismatch on the network alone the offset stays
+below 0.001 mV (table below). With both, they still differ by up to 1.0 mV at 0.5 VDD, where the
+network carries no DC current of its own, because the network's mismatch acts on the output
+common-mode and differential currents that the amplifier's mismatch sets.
 
 Contributions
 -------------
 
-We find where the offset comes from by rerunning the sign-off's own deck with mismatch on one
-group of devices at a time. The kit divides every device's mismatch draw by the square root of
-area times ``mult``, and ``mult`` enters nowhere else, so each device outside the group gets
-``mult=1e12``. Its draw stays in the random sequence, scaled by 1e-6, so every group sees the same
-draws that it sees in the whole run. Seed 1 with every device active must reproduce the
-sign-off's own first sample, and a run with every device muted must not move between seeds, or the
-table is not written. A cell whose sigma exceeds 0.25 mV is split again by gate net and polarity.
+We find where the offset comes from by rerunning the sign-off's own deck with mismatch on one group
+of devices at a time. The kit divides every device's mismatch draw by the square root of area times
+``mult``, and ``mult`` enters nowhere else, so each device outside the group gets ``mult=1e12``.
+Its draw stays in the random sequence, scaled by 1e-6, so every group sees the same draws that it
+sees in the whole run. Seed 1 with every device active must reproduce the sign-off's own first
+sample, and a run with every device muted must not move between seeds, or the table is not written.
+A cell whose sigma exceeds 0.25 mV is split again by gate net and polarity.
 
 The table below is from ``make offset-contributions`` (``python3 tools/offset_contributions.py
---out build/offset``, bench ``offset`` of ``signoff/wisgm.toml`` at tt, seeds 1 to 30), run on
-the present revision. The input core is its extraction and every other block is its schematic
-with estimated wire loads. The summing circuit, the CMFB and the output stage are being
-redesigned, so their rows describe this revision only, and the target must be run again on the
-final design. Its output is ``build/offset/contributions.md`` and ``contributions.csv``. The run
-takes about 16 minutes on two cores.
+--out build/offset``, bench ``offset`` of ``signoff/wisgm.toml`` at tt, seeds 1 to 30) on the
+present circuit, with the redesigned summing circuit, output stage and CMFB. The input core is its
+extraction and every other block is its schematic with estimated wire loads. Its output is
+``build/offset/contributions.md`` and ``contributions.csv``, and the run takes about 18 minutes on
+two cores.
 
-Each figure is the input offset sigma in mV that the group causes alone. A sigma from 30 samples
-is known to about 13%. The last column is the sigma of each sample's worst common mode, as the
-row judges it, and does not add in quadrature.
+Each figure is the input offset sigma in mV that the group causes alone. A sigma from 30 samples is
+known to about 13%. The worst-CM column is the sigma of each sample's worst common mode, as the row
+judges it, and does not add in quadrature. The last column is the same statistic for the loop
+error.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 34 9 9 9 11
+   :widths: 26 34 8 8 8 8 8
 
    * - Group
      - Devices
@@ -40,164 +65,217 @@ row judges it, and does not add in quadrature.
      - 0.5 VDD
      - 0.9 VDD
      - worst CM
-   * - N input pair
-     - MN1, MN2
-     - 0.000
-     - 0.838
-     - 1.799
-     - 1.799
-   * - P input pair
-     - MP1, MP2
-     - 1.723
-     - 0.858
-     - 0.000
-     - 1.723
-   * - N tail
-     - MTN, MDR
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - P tail and zener reference
-     - MTP, MREF
-     - 0.001
-     - 0.000
-     - 0.000
-     - 0.001
-   * - N replica and sense device
-     - MRN, MSN
-     - 0.000
-     - 0.000
-     - 0.000
-     - 0.000
-   * - P replica
-     - MRP
-     - 0.001
-     - 0.000
-     - 0.000
-     - 0.001
-   * - Zener control and clamp
-     - MC, MCL
-     - 0.001
-     - 0.000
-     - 0.000
-     - 0.001
-   * - Top fold sources
-     - MTFP, MTFM, with MNCASS and MFSNS on the same gate line
-     - 2.752
-     - 2.615
-     - 2.605
-     - 2.752
-   * - Bottom fold sinks
-     - MBFP, MBFM, with MPCASS and MFSPS on the same gate line
-     - 3.356
-     - 3.249
-     - 3.317
-     - 3.357
-   * - P cascodes
-     - MPCP, MPCM, MPCAS
-     - 0.038
-     - 0.078
-     - 0.129
-     - 0.129
-   * - N cascodes
-     - MNCP, MNCM, MNCAS
-     - 0.046
-     - 0.033
-     - 0.023
-     - 0.046
-   * - CMFB-controlled top units
-     - MTCP, MTCM, MCMP
-     - 1.841
-     - 4.353
-     - 5.425
-     - 5.425
+     - loop error
    * - CMFB-controlled bottom units
      - MBCP, MBCM, MCMN
-     - 3.525
-     - 2.665
-     - 0.975
-     - 3.525
-   * - CMFB error amplifier and sense
-     - cmfb cell, 20 devices
-     - 0.001
-     - 0.000
-     - 0.000
-     - 0.001
+     - 8.329
+     - 6.589
+     - 4.060
+     - 8.329
+     - 8.329
+   * - CMFB-controlled top units
+     - MTCP, MTCM, MCMP
+     - 4.463
+     - 5.691
+     - 6.641
+     - 6.641
+     - 6.641
+   * - Top fold sources
+     - MTFP, MTFM, with MNCASS and MFSNS on the same gate line
+     - 0.960
+     - 0.907
+     - 0.897
+     - 0.960
+     - 0.960
+   * - Bottom fold sinks
+     - MBFP, MBFM, with MPCASS and MFSPS on the same gate line
+     - 0.813
+     - 0.779
+     - 0.785
+     - 0.813
+     - 0.813
+   * - P cascodes and their gate
+     - MPCP, MPCM, MPCAS, MPCR
+     - 0.031
+     - 0.056
+     - 0.087
+     - 0.087
+     - 0.087
+   * - N cascodes and their gate
+     - MNCP, MNCM, MNCAS, MNCR
+     - 0.072
+     - 0.045
+     - 0.021
+     - 0.072
+     - 0.072
    * - Floating current sources
      - MFPP, MFPM, MFNP, MFNM and their gate diodes
-     - 0.003
-     - 0.000
-     - 0.004
-     - 0.004
-   * - Output stages
-     - output_stage, both sides, 18 devices
-     - 0.007
-     - 0.003
-     - 0.018
-     - 0.019
-   * - Bias, level shifters, enable buffers
-     - 76 devices
      - 0.001
      - 0.000
+     - 0.002
+     - 0.002
+     - 0.002
+   * - Summing circuit, whole cell
+     - 34 devices
+     - 10.895
+     - 10.228
+     - 9.127
+     - 11.651
+     - 11.651
+   * - N input pair
+     - 8 extracted devices on inp and inm
      - 0.000
-     - 0.001
-   * - Gain-one network of the bench
-     - four 1 kOhm res_high_po resistors
-     - 12.696
-     - 0.040
-     - 12.515
-     - 12.696
+     - 0.845
+     - 1.798
+     - 1.798
+     - 1.798
+   * - P input pair
+     - 8 extracted devices on inp and inm
+     - 1.721
+     - 0.852
+     - 0.000
+     - 1.721
+     - 1.721
+   * - Tails, replicas, zener and clamp
+     - 65 extracted devices and the core's capacitor
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
    * - Input core, whole cell
      - 82 extracted devices
-     - 1.726
+     - 1.721
      - 1.288
-     - 1.799
-     - 2.274
-   * - Summing circuit, whole cell
-     - 32 devices
-     - 7.367
-     - 8.315
-     - 8.379
-     - 9.356
+     - 1.798
+     - 2.271
+     - 2.271
+   * - Output stages
+     - output_stage, both sides, 18 devices
+     - 0.003
+     - 0.002
+     - 0.005
+     - 0.005
+     - 0.005
+   * - CMFB
+     - cmfb cell, 49 devices
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Bias, level shifters, enable buffers
+     - 76 devices
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Gain-one network of the bench
+     - four 1 kOhm res_high_po resistors
+     - 0.001
+     - 0.000
+     - 0.001
+     - 0.001
+     - 20.328
    * - Every device together
-     - 232 devices
-     - 13.284
-     - 8.974
-     - 14.754
-     - 18.695
+     - 263 devices
+     - 11.183
+     - 10.846
+     - 10.130
+     - 12.223
+     - 29.077
 
-Note that the cells' shifts from the muted run add up to the total shift within 0.74 mV rms at
-0.5 VDD and 1.13 mV at 0.9 VDD, but only within 7.0 mV at 0.1 VDD, so near ground the groups
-interact and the table gives their order rather than their exact share.
+The cells' shifts from the muted run add up to the total shift within 0.19 to 0.36 mV rms at each
+common mode, so the table gives each group's share as well as their order. The row's own figure is the same 12.2 mV (``signoff sim
+signoff/wisgm.toml offset --corner tt``, extracted core).
 
 What the table shows
 --------------------
 
-- The bench's own network is the largest single term at 0.1 and 0.9 VDD. There the source common
-  mode lies far from vocm, and each output carries (VDD - 2 Vicm)/2 kOhm, about 1.3 mA at tt,
-  through its feedback resistor. A mismatch between the small resistors (W 1.41 um, L 3.14 um) turns
-  that current into a differential error. It is not an offset of the IP, and at 0.5 VDD it is
-  0.04 mV, but the offset row as benched includes it, so the row cannot reach 3 mV until the
-  network's resistors are sized for matching or the row is read with the network apart.
-- Within the IP, the current sources of the summing circuit dominate: the CMFB-controlled units
-  at L 1 um (5.4 mV at 0.9 VDD), the bottom fold sinks (3.4 mV) and the top fold sources (2.8 mV).
-  These inject their mismatch current straight into the fold nodes, where it is referred to the
-  input through the input stage's gm. More area and a lower gm/Id for these units is where matching
-  counts.
-- The cascodes, the floating sources, the CMFB cell and the output stages add less than 0.2 mV.
-- The input core adds 1.7 to 1.8 mV at the common modes where one pair works alone. Its tails,
+- The CMFB-controlled units dominate. Each side's units carry that side's share of the branch
+  current plus the N-to-P transfer of one pair current, from 33 to 126 uA at tt over common mode,
+  at L = 1 um and a saturation voltage of 0.13 to 0.28 V. Their current error enters the fold node
+  undivided and reaches the input through the input stage's transconductance, 0.22 to 0.24 mS at tt
+  (``signoff sim signoff/wisgm.toml gm --corner tt``). Each group is worst where its units carry
+  the transfer (the bottom units near ground, the top units near VDD).
+- The fixed fold sources at L = 5 um add under 1 mV each, and the cascodes, the floating sources
+  and the output stages less than 0.1 mV.
+- The input core adds 1.7 to 1.8 mV where one pair works alone and 1.3 mV in the middle. Its tails,
   replicas and zener act in common mode and add nothing measurable.
+- The CMFB's own mismatch, including that of its fast pair, moves only the output common mode.
+
+Why 3 mV is out of reach
+------------------------
+
+Without the CMFB-controlled units the rest would give about 2.6 mV, so the row needs those units
+below about 1.5 mV together, seven times less than today.
+
+- CMFB-controlled units. Their current follows the input stage's tail, since they must carry one
+  pair current a side, so a larger tail does not help. In strong inversion their current error
+  grows as the square root of their current, as does the input stage's gm, and the referred error
+  falls only with the units' L. Their overdrive cannot rise, because the fold nodes already sit
+  0.41 to 0.45 V from the rails and a larger drop takes the cascodes' headroom under the output
+  gates, where the DC gain at ff_hot is near its 66 dB. At the same overdrive the gate area grows
+  as L squared, and it loads the CMFB's mirror gates cmp and cmn, whose diodes run at a third of
+  the units' current. Seven times less would take L near 7 um and about 50 times the gate area,
+  while the trials below lost 4 to 20 degrees of common-mode loop margin for 1.9 to 2.7 mV, in a
+  loop that already misses its 45 degrees at ff_cold. Units split onto a slow path at L = 4 um
+  railed the outputs at wake-up (see the design failures).
+- Input pairs. Their 2.3 mV is set by their gate area, and larger pairs cost the gain-one phase
+  margin (next section). A larger tail current at the same area would raise their gm only as the
+  square root of the current, against the 21 uA left under the project's 1.40 mA supply-current row
+  at tt, and would move the unity-gain frequency that the Miller capacitors set.
+- Fold sources. They are already under 1 mV each and would gain little from L beyond 5 um, which
+  adds charge to the nb and pb lines that the start-up row times.
+
+The units were sized for matching one side at a time (``signoff sim signoff/wisgm.toml offset
+--corner tt`` with 30 samples and ``signoff sim signoff/wisgm.toml cmloop --corner CORNER``,
+extracted core). W is the total width, and each diode was scaled with its units to keep
+the ratio of three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14
+
+   * - CMFB-controlled units
+     - offset sigma
+     - cmloop ff_cold
+     - cmloop tt
+   * - Every unit at L = 1 um (kept)
+     - 12.2 mV
+     - 43.8 deg
+     - 47.4 deg
+   * - Bottom units 24/1.5, diode 8/1.5
+     - 10.2 mV
+     - 39.1 deg
+     - 43.2 deg
+   * - Bottom units 36/1.5, diode 12/1.5
+     - 10.3 mV
+     - 37.0 deg
+     - 41.1 deg
+   * - Bottom units 48/2, diode 16/2
+     - 9.5 mV
+     - 31.6 deg
+     - 35.6 deg
+   * - Top units 120/2, diode 40/2
+     - 10.1 mV
+     - 23.5 deg
+     - 27.9 deg
+
+Every trial misses the 45 degrees of the CMFB phase margin row at tt, which the present units meet,
+so the units stay at L = 1 um. Should the common-mode loop gain margin, the bottom units at the
+same W and a longer L buy the most offset for each degree.
 
 Input pair sizing
 -----------------
 
 The pairs' offset is set by their gate area, and so is the capacitance at the amplifier's inputs,
 which sees the 500 Ohm of the gain-one network. We tried the pairs and their replicas at 1.5 times
-both W and L (N pair W 24 um, P pair W 69 um, all at L 6 um, 2.25 times the area, about
-1.2 mV expected from the pairs). The trial was drawn, passed DRC and LVS, and kept gm max/min
-(1.137 at ss_hot, 1.166 at ss_cold) and the lowest unity-gain frequency (43.5 MHz at ss_hot), but
-the gain-one phase margin fell below 55 deg at three corners:
+both W and L (N pair W 24 um, P pair W 69 um, all at L 6 um, 2.25 times the area, about 1.2 mV
+expected from the pairs). The trial was drawn, passed DRC and LVS, and kept gm max/min (1.137 at
+ss_hot, 1.166 at ss_cold) and the lowest unity-gain frequency (43.5 MHz at ss_hot), but the
+gain-one phase margin fell below 55 deg at three corners:
 
 .. list-table:: ``signoff sim signoff/wisgm.toml loop --corner CORNER``, extracted core
    :header-rows: 1
