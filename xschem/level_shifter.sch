@@ -8,6 +8,7 @@ T {complement of in, vccd only} 40 -50 0 0 0.15 0.15 {}
 T {pull-downs win at ss, -20 C, vccd 1.60 V, vdd 3.6 V} 40 170 0 0 0.15 0.15 {}
 T {pull-off with vccd absent: in low turns it on, so outb rises and M8 holds out low. two in series at L 20, the longest the model bins allow, keep its current below 0.2 uA while enabled, none in power-down} 40 610 0 0 0.15 0.15 {}
 T {keeper: holds out low while outb is high, off in the enabled state} 360 610 0 0 0.15 0.15 {}
+T {start-up bias: the capacitor lifts outb with vdd, so the latch comes up with out low while vccd is absent. without it the pull-off loses the race to the coupling of the out_en load at ramps of 0.5 us and slower} 40 890 0 0 0.15 0.15 {}
 T {cross-coupled load, flips with NMOS W down to 2 at ss, -20 C, 1.60 V to 3.6 V} 40 390 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vccd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vdd}
@@ -177,3 +178,6 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l33 lab=pull}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 lab=in}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l35 lab=outb}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 940 0 0 {name=C1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 910 0 1 {name=l37 lab=outb}
+C {devices/lab_pin.sym} 320 970 0 1 {name=l38 lab=vdd}
