@@ -31,7 +31,9 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
        source stay biased, a crowbar of about 1 mA at ff_hot.
      - High
      - out_en switches the class-AB control and the floating source off locally on the same edge as
-       the gate pulls (``xschem/output_stage.sch``, ``xschem/summing.sch``).
+       the gate pulls (``xschem/output_stage.sch``, ``xschem/summing.sch``). It also opens the
+       CMFB's sense resistors and attenuators from the outputs, whose inner ends are held at vocm
+       (``xschem/cmfb.sch``).
      - ``hold`` at every corner: output current below 1 uA before and after a 0.2 V source step,
        and output impedance above 100 kOhm (project rows ``hold_output_current``,
        ``hold_output_impedance``).
@@ -253,10 +255,13 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        out_en's shifter resolved high.
      - Medium
      - A vdd-side pull-up gated by the vccd-side input and a keeper on the true output hold every
-       shifter disabled while vccd is absent, with no current once vccd is up
-       (``xschem/level_shifter.sch``).
-     - ``supply_order`` at every corner (project row ``supply_order_current`` and the enables held
-       low until the sequencer raises them).
+       shifter disabled while vccd is absent, and a capacitor from the complement output to vdd
+       sets the latch disabled on a fast vdd ramp (``xschem/level_shifter.sch``). A disabled
+       shifter draws no current. An enabled one passes 110 to 165 nA through the pull-up at
+       vdd 3.6 V (the shifter deck held enabled for 3 us at ff_hot and ss_cold), because a
+       vccd-level gate cannot turn a PMOS on vdd fully off.
+     - ``supply_order`` at every corner (project rows ``vccd_absent_current`` and
+       ``vccd_absent_enables``, the enables held low until the sequencer raises them).
 
 Review of the summing change
 ----------------------------

@@ -175,3 +175,30 @@ Cascodes at L = 2 um lost 10 dB slow and cold
   61 dB, with the same operating point and both cascodes well saturated. The cause was not found.
   At L = 1.5 um the gain is 80 dB at ss_cold and 70 dB at ff_hot (open loop at the mid common mode,
   schematic), and the cascodes stay there.
+
+Held outputs loaded by the CMFB attenuators
+  With out_en low the outputs follow the source, and the upper resistor of each DDA attenuator
+  (RAP1 or RAM1, about 140 kOhm) ran from its output to a tap that is held at vocm, so each held
+  output drove 1.7 uA with the source 0.25 V off vocm. The hold bench read 2.68 to 3.72 uA over the corners against
+  1 uA (``signoff sim signoff/wisgm.toml hold``, extracted core). The sense resistors already
+  ended in an open switch. A transmission gate now opens each attenuator at the output with
+  out_en low, and its far end settles at vocm through the held tap, so the DDA sees no error.
+  The gates were first placed at the tap, where the swing is small, but their capacitance slowed
+  the DDA's input and the common-mode loop lost about 1 degree at every corner (42.8 degrees at
+  ff_cold against 43.8, ``cmloop``, extracted core). At the output their capacitance meets the
+  2 pF load and the loop keeps its margin (43.7 degrees at ff_cold). Their on-resistance moves
+  with the output, which raises the common-mode error at full swing from 7.9 to 8.4 mV at ff_hot
+  (``cm_swing``). The held output current is now 2.7 nA at most (ff_hot).
+
+out_en's shifter came up enabled on a vdd ramp, slow and hot
+  With vccd absent both inputs of the shifter's latch are off, and on a vdd ramp its state is set
+  by a race. out_en's true output drives many PMOS gates whose sources sit on vdd, which couple
+  it up with the supply, while the pull-up on the other side (two PMOS at L = 20 um in series)
+  passes too little to win, and the keeper only acts once outb passes its threshold. At ss_hot
+  out_en_hv followed vdd to 2.91 V at 0.6 us and fell only near 1 us, which read 97.1% of vdd
+  (``supply_order``, extracted core). A copy of that deck with vdd ramped over 20 us left out_en
+  high until vdd reached 2 V, and the CMFB enable high for a while as well. A MIM capacitor of
+  5 x 5 um from outb to vdd now lifts outb with the supply, so the keeper holds out low from the
+  start. It carries no DC current. The enables stay below 0.015% of vdd at every corner on the
+  0.5 us ramp, and on the 20 us ramp at ss_hot. The shifter's delay at ss_cold with vdd 3.6 V
+  went from 2.13 to 3.00 ns (``shifter``), because M3 must now also discharge the capacitor.
