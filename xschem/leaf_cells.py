@@ -151,6 +151,18 @@ SUMMING["groups"] = [
         nfet("MNCR", "ncr", "ncas", "vss", "vss", 0.6, 1, 1, "triode"),
         pfet("MNCASS", "ncas", "pb", "vdd", "vdd", 10, 2, 1),
     ]),
+    ("CASCODE GATE BOOST, en LOW", "The cascode gates carry several pF and slew slowly from their power-down levels. While en is low a second stack of four times the size, at the same density, drives them, so they are at their working point at release.", [
+        pfet("MPCBE", "pcbe", "en", "vdd", "vdd", 8, 0.5, 1),
+        pfet("MPCRB", "pcrb", "pcas", "pcbe", "vdd", 5, 1, 1),
+        pfet("MPCASB", "pcas", "pcas", "pcrb", "vdd", 160, 1.5, 8),
+        nfet("MPCSB", "pcas", "nb", "pcbs", "vss", 16, 2, 1),
+        nfet("MPCSE", "pcbs", "enb", "vss", "vss", 4, 0.5, 1),
+        nfet("MNCBE", "ncbe", "enb", "vss", "vss", 4, 0.5, 1),
+        nfet("MNCRB", "ncrb", "ncas", "ncbe", "vss", 2.4, 1, 1),
+        nfet("MNCASB", "ncas", "ncas", "ncrb", "vss", 88, 1.5, 8),
+        pfet("MNCSB", "ncas", "pb", "ncbs", "vdd", 40, 2, 1),
+        pfet("MNCSE", "ncbs", "en", "vdd", "vdd", 8, 0.5, 1),
+    ]),
     ("FLOATING SOURCE GATES, OFF WITH en LOW", "", [
         pfet("MFSP1", "fs1", "fs1", "vdd", "vdd", 5.5, 0.5, 1),
         pfet("MFSP2", "fsp", "fsp", "fs1", "vdd", 4, 1, 1),
@@ -245,6 +257,12 @@ CMFB["groups"] = [
         pfet("MDOY", "dy", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
         pfet("MDO1", "dx1", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
         pfet("MDOX", "dx", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
+    ]),
+    ("DDA PRESET, out_en LOW", "While out_en is low the DDA's inputs see no error and its integrator has no loop, so it winds up to a rail and at release steers the fast pair fully. Its nodes are shorted and held at vocm from cmfb_en until out_en, so the integrator starts near its working point.", [
+        pfet("MPYX", "dy", "out_en", "dx1", "vdd", 2, 0.5, 1, "PMOS, the nodes start at vdd"),
+        pfet("MPXX", "dx1", "out_en", "dx", "vdd", 2, 0.5, 1),
+        nfet("MPXE", "dx", "cmfb_en", "preset", "vss", 4, 0.5, 1, "keeps vocm off the power-down pull-ups"),
+        nfet("MPXV", "preset", "out_enb", "vocm", "vss", 4, 0.5, 1),
     ]),
     ("FAST PAIR", "", [
         nfet("MSENSE", "cmp", "sense", "tail_p", "tail_p", 60, 1, 6, "wide, so the tails stay saturated when fully steered"),

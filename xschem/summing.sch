@@ -20,7 +20,9 @@ T {cascode density} 40 2540 0 0 0.15 0.15 {}
 T {triode} 440 2540 0 0 0.15 0.15 {}
 T {cascode density} 1240 2540 0 0 0.15 0.15 {}
 T {triode} 1640 2540 0 0 0.15 0.15 {}
-T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 3290 0 0 0.3 0.3 {}
+T {CASCODE GATE BOOST, en LOW} -20 3290 0 0 0.3 0.3 {}
+T {The cascode gates carry several pF and slew slowly from their power-down levels. While en is low a second stack of four times the size, at the same density, drives them, so they are at their working point at release.} -20 3240 0 0 0.15 0.15 {}
+T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 4090 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=nb}
@@ -157,53 +159,103 @@ C {devices/lab_pin.sym} 20 2870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} -20 2900 0 0 {name=l94 lab=pb}
 C {devices/lab_pin.sym} 20 2930 0 1 {name=l95 lab=ncas}
 C {devices/lab_pin.sym} 20 2900 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MPCBE W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3370 0 1 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=fs1}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=fs1}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=en}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=pcbe}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=fs1}
-C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=fsp}
-C {devices/lab_pin.sym} 420 3430 0 1 {name=l103 lab=fsp}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MPCRB W=5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=pcbe}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=pcas}
+C {devices/lab_pin.sym} 420 3430 0 1 {name=l103 lab=pcrb}
 C {devices/lab_pin.sym} 420 3400 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3400 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=fsp}
-C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=en}
-C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=fsps}
-C {devices/lab_pin.sym} 820 3400 0 1 {name=l108 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=fsps}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3400 0 0 {name=MPCASB W=160 L=1.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=pcrb}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=pcas}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=pcas}
+C {devices/lab_pin.sym} 820 3400 0 1 {name=l108 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MPCSB W=16 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=pcas}
 C {devices/lab_pin.sym} 1180 3400 0 0 {name=l110 lab=nb}
-C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=vss}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=pcbs}
 C {devices/lab_pin.sym} 1220 3400 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=vdd}
-C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=en}
-C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=fsp}
-C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=fn1}
-C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=fn1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MPCSE W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=pcbs}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=enb}
+C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MNCBE W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=ncbe}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=enb}
 C {devices/lab_pin.sym} 20 3730 0 1 {name=l119 lab=vss}
 C {devices/lab_pin.sym} 20 3700 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3700 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=fsn}
-C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=fsn}
-C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=fn1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3700 0 0 {name=MNCRB W=2.4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=ncrb}
+C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=ncas}
+C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=ncbe}
 C {devices/lab_pin.sym} 420 3700 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3700 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=fsns}
-C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=enb}
-C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=fsn}
-C {devices/lab_pin.sym} 820 3700 0 1 {name=l128 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3700 0 0 {name=MNCASB W=88 L=1.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=ncas}
+C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=ncas}
+C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=ncrb}
+C {devices/lab_pin.sym} 820 3700 0 1 {name=l128 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MNCSB W=40 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=ncbs}
 C {devices/lab_pin.sym} 1180 3700 0 0 {name=l130 lab=pb}
-C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=fsns}
+C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=ncas}
 C {devices/lab_pin.sym} 1220 3700 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=fsn}
-C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=enb}
-C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=vss}
-C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MNCSE W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=en}
+C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=ncbs}
+C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4200 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4170 0 1 {name=l137 lab=vdd}
+C {devices/lab_pin.sym} -20 4200 0 0 {name=l138 lab=fs1}
+C {devices/lab_pin.sym} 20 4230 0 1 {name=l139 lab=fs1}
+C {devices/lab_pin.sym} 20 4200 0 1 {name=l140 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 4200 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 4170 0 1 {name=l141 lab=fs1}
+C {devices/lab_pin.sym} 380 4200 0 0 {name=l142 lab=fsp}
+C {devices/lab_pin.sym} 420 4230 0 1 {name=l143 lab=fsp}
+C {devices/lab_pin.sym} 420 4200 0 1 {name=l144 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4200 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 4170 0 1 {name=l145 lab=fsp}
+C {devices/lab_pin.sym} 780 4200 0 0 {name=l146 lab=en}
+C {devices/lab_pin.sym} 820 4230 0 1 {name=l147 lab=fsps}
+C {devices/lab_pin.sym} 820 4200 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 4200 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4170 0 1 {name=l149 lab=fsps}
+C {devices/lab_pin.sym} 1180 4200 0 0 {name=l150 lab=nb}
+C {devices/lab_pin.sym} 1220 4230 0 1 {name=l151 lab=vss}
+C {devices/lab_pin.sym} 1220 4200 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 4200 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4170 0 1 {name=l153 lab=vdd}
+C {devices/lab_pin.sym} 1580 4200 0 0 {name=l154 lab=en}
+C {devices/lab_pin.sym} 1620 4230 0 1 {name=l155 lab=fsp}
+C {devices/lab_pin.sym} 1620 4200 0 1 {name=l156 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4500 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4470 0 1 {name=l157 lab=fn1}
+C {devices/lab_pin.sym} -20 4500 0 0 {name=l158 lab=fn1}
+C {devices/lab_pin.sym} 20 4530 0 1 {name=l159 lab=vss}
+C {devices/lab_pin.sym} 20 4500 0 1 {name=l160 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4500 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 4470 0 1 {name=l161 lab=fsn}
+C {devices/lab_pin.sym} 380 4500 0 0 {name=l162 lab=fsn}
+C {devices/lab_pin.sym} 420 4530 0 1 {name=l163 lab=fn1}
+C {devices/lab_pin.sym} 420 4500 0 1 {name=l164 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 4500 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 4470 0 1 {name=l165 lab=fsns}
+C {devices/lab_pin.sym} 780 4500 0 0 {name=l166 lab=enb}
+C {devices/lab_pin.sym} 820 4530 0 1 {name=l167 lab=fsn}
+C {devices/lab_pin.sym} 820 4500 0 1 {name=l168 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 4500 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 4470 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} 1180 4500 0 0 {name=l170 lab=pb}
+C {devices/lab_pin.sym} 1220 4530 0 1 {name=l171 lab=fsns}
+C {devices/lab_pin.sym} 1220 4500 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 4500 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4470 0 1 {name=l173 lab=fsn}
+C {devices/lab_pin.sym} 1580 4500 0 0 {name=l174 lab=enb}
+C {devices/lab_pin.sym} 1620 4530 0 1 {name=l175 lab=vss}
+C {devices/lab_pin.sym} 1620 4500 0 1 {name=l176 lab=vss}
