@@ -20,9 +20,13 @@ T {cascode density} 40 2540 0 0 0.15 0.15 {}
 T {triode} 440 2540 0 0 0.15 0.15 {}
 T {cascode density} 1240 2540 0 0 0.15 0.15 {}
 T {triode} 1640 2540 0 0 0.15 0.15 {}
-T {CASCODE GATE BOOST, en LOW} -20 3290 0 0 0.3 0.3 {}
-T {The cascode gates carry several pF and slew slowly from their power-down levels. While en is low a second stack of four times the size, at the same density, drives them, so they are at their working point at release.} -20 3240 0 0 0.15 0.15 {}
-T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 4090 0 0 0.3 0.3 {}
+T {CASCODE GATE BOOST} -20 3290 0 0 0.3 0.3 {}
+T {The cascode gates carry several pF. They slew slowly from their power-down levels, and at release the cascodes' channel charge kicks them by up to 0.8 V. Four more units of each gate stack drive them while en is low and for about 60 ns after it rises. Every switch sits on the line's side of its stack, so the stack's own charge stays off the line when it opens.} -20 3240 0 0 0.15 0.15 {}
+T {four copies of MPCR} 40 3340 0 0 0.15 0.15 {}
+T {four copies of MNCR} 1640 3640 0 0 0.15 0.15 {}
+T {BOOST TIMER} -20 4690 0 0 0.3 0.3 {}
+T {200 kOhm and CBT hold the boost about 60 ns} 440 4740 0 0 0.15 0.15 {}
+T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 5490 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=nb}
@@ -159,103 +163,180 @@ C {devices/lab_pin.sym} 20 2870 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} -20 2900 0 0 {name=l94 lab=pb}
 C {devices/lab_pin.sym} 20 2930 0 1 {name=l95 lab=ncas}
 C {devices/lab_pin.sym} 20 2900 0 1 {name=l96 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MPCBE W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3400 0 0 {name=MPCRB1 W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 3370 0 1 {name=l97 lab=vdd}
-C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=en}
-C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=pcbe}
+C {devices/lab_pin.sym} -20 3400 0 0 {name=l98 lab=pcasb}
+C {devices/lab_pin.sym} 20 3430 0 1 {name=l99 lab=pcrb}
 C {devices/lab_pin.sym} 20 3400 0 1 {name=l100 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MPCRB W=5 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=pcbe}
-C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=pcas}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3400 0 0 {name=MPCRB2 W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3370 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 380 3400 0 0 {name=l102 lab=pcasb}
 C {devices/lab_pin.sym} 420 3430 0 1 {name=l103 lab=pcrb}
 C {devices/lab_pin.sym} 420 3400 0 1 {name=l104 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3400 0 0 {name=MPCASB W=160 L=1.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=pcrb}
-C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=pcas}
-C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=pcas}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3400 0 0 {name=MPCRB3 W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3370 0 1 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 780 3400 0 0 {name=l106 lab=pcasb}
+C {devices/lab_pin.sym} 820 3430 0 1 {name=l107 lab=pcrb}
 C {devices/lab_pin.sym} 820 3400 0 1 {name=l108 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MPCSB W=16 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=pcas}
-C {devices/lab_pin.sym} 1180 3400 0 0 {name=l110 lab=nb}
-C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=pcbs}
-C {devices/lab_pin.sym} 1220 3400 0 1 {name=l112 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MPCSE W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=pcbs}
-C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=enb}
-C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MNCBE W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=ncbe}
-C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=enb}
-C {devices/lab_pin.sym} 20 3730 0 1 {name=l119 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3400 0 0 {name=MPCRB4 W=1.25 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3370 0 1 {name=l109 lab=vdd}
+C {devices/lab_pin.sym} 1180 3400 0 0 {name=l110 lab=pcasb}
+C {devices/lab_pin.sym} 1220 3430 0 1 {name=l111 lab=pcrb}
+C {devices/lab_pin.sym} 1220 3400 0 1 {name=l112 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3400 0 0 {name=MPCASB W=160 L=1.5 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3370 0 1 {name=l113 lab=pcrb}
+C {devices/lab_pin.sym} 1580 3400 0 0 {name=l114 lab=pcasb}
+C {devices/lab_pin.sym} 1620 3430 0 1 {name=l115 lab=pcasb}
+C {devices/lab_pin.sym} 1620 3400 0 1 {name=l116 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3700 0 0 {name=MPCSN W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3670 0 1 {name=l117 lab=pcasb}
+C {devices/lab_pin.sym} -20 3700 0 0 {name=l118 lab=boostn}
+C {devices/lab_pin.sym} 20 3730 0 1 {name=l119 lab=pcas}
 C {devices/lab_pin.sym} 20 3700 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3700 0 0 {name=MNCRB W=2.4 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=ncrb}
-C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=ncas}
-C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=ncbe}
-C {devices/lab_pin.sym} 420 3700 0 1 {name=l124 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3700 0 0 {name=MNCASB W=88 L=1.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=ncas}
-C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=ncas}
-C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=ncrb}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 3700 0 0 {name=MPCSP W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3670 0 1 {name=l121 lab=pcasb}
+C {devices/lab_pin.sym} 380 3700 0 0 {name=l122 lab=boostb}
+C {devices/lab_pin.sym} 420 3730 0 1 {name=l123 lab=pcas}
+C {devices/lab_pin.sym} 420 3700 0 1 {name=l124 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3700 0 0 {name=MPCSB W=16 L=2 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3670 0 1 {name=l125 lab=pcbs}
+C {devices/lab_pin.sym} 780 3700 0 0 {name=l126 lab=nb}
+C {devices/lab_pin.sym} 820 3730 0 1 {name=l127 lab=vss}
 C {devices/lab_pin.sym} 820 3700 0 1 {name=l128 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MNCSB W=40 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=ncbs}
-C {devices/lab_pin.sym} 1180 3700 0 0 {name=l130 lab=pb}
-C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=ncas}
-C {devices/lab_pin.sym} 1220 3700 0 1 {name=l132 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MNCSE W=8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=vdd}
-C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=en}
-C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=ncbs}
-C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4200 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 4170 0 1 {name=l137 lab=vdd}
-C {devices/lab_pin.sym} -20 4200 0 0 {name=l138 lab=fs1}
-C {devices/lab_pin.sym} 20 4230 0 1 {name=l139 lab=fs1}
-C {devices/lab_pin.sym} 20 4200 0 1 {name=l140 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 4200 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 4170 0 1 {name=l141 lab=fs1}
-C {devices/lab_pin.sym} 380 4200 0 0 {name=l142 lab=fsp}
-C {devices/lab_pin.sym} 420 4230 0 1 {name=l143 lab=fsp}
-C {devices/lab_pin.sym} 420 4200 0 1 {name=l144 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4200 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 4170 0 1 {name=l145 lab=fsp}
-C {devices/lab_pin.sym} 780 4200 0 0 {name=l146 lab=en}
-C {devices/lab_pin.sym} 820 4230 0 1 {name=l147 lab=fsps}
-C {devices/lab_pin.sym} 820 4200 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 4200 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 4170 0 1 {name=l149 lab=fsps}
-C {devices/lab_pin.sym} 1180 4200 0 0 {name=l150 lab=nb}
-C {devices/lab_pin.sym} 1220 4230 0 1 {name=l151 lab=vss}
-C {devices/lab_pin.sym} 1220 4200 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 4200 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 4170 0 1 {name=l153 lab=vdd}
-C {devices/lab_pin.sym} 1580 4200 0 0 {name=l154 lab=en}
-C {devices/lab_pin.sym} 1620 4230 0 1 {name=l155 lab=fsp}
-C {devices/lab_pin.sym} 1620 4200 0 1 {name=l156 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4500 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 4470 0 1 {name=l157 lab=fn1}
-C {devices/lab_pin.sym} -20 4500 0 0 {name=l158 lab=fn1}
-C {devices/lab_pin.sym} 20 4530 0 1 {name=l159 lab=vss}
-C {devices/lab_pin.sym} 20 4500 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4500 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 4470 0 1 {name=l161 lab=fsn}
-C {devices/lab_pin.sym} 380 4500 0 0 {name=l162 lab=fsn}
-C {devices/lab_pin.sym} 420 4530 0 1 {name=l163 lab=fn1}
-C {devices/lab_pin.sym} 420 4500 0 1 {name=l164 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 4500 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 4470 0 1 {name=l165 lab=fsns}
-C {devices/lab_pin.sym} 780 4500 0 0 {name=l166 lab=enb}
-C {devices/lab_pin.sym} 820 4530 0 1 {name=l167 lab=fsn}
-C {devices/lab_pin.sym} 820 4500 0 1 {name=l168 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 4500 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 4470 0 1 {name=l169 lab=vdd}
-C {devices/lab_pin.sym} 1180 4500 0 0 {name=l170 lab=pb}
-C {devices/lab_pin.sym} 1220 4530 0 1 {name=l171 lab=fsns}
-C {devices/lab_pin.sym} 1220 4500 0 1 {name=l172 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 4500 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 4470 0 1 {name=l173 lab=fsn}
-C {devices/lab_pin.sym} 1580 4500 0 0 {name=l174 lab=enb}
-C {devices/lab_pin.sym} 1620 4530 0 1 {name=l175 lab=vss}
-C {devices/lab_pin.sym} 1620 4500 0 1 {name=l176 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 3700 0 0 {name=MPCSE W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3670 0 1 {name=l129 lab=pcas}
+C {devices/lab_pin.sym} 1180 3700 0 0 {name=l130 lab=boostn}
+C {devices/lab_pin.sym} 1220 3730 0 1 {name=l131 lab=pcbs}
+C {devices/lab_pin.sym} 1220 3700 0 1 {name=l132 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3700 0 0 {name=MNCRB1 W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3670 0 1 {name=l133 lab=ncrb}
+C {devices/lab_pin.sym} 1580 3700 0 0 {name=l134 lab=ncasb}
+C {devices/lab_pin.sym} 1620 3730 0 1 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 1620 3700 0 1 {name=l136 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4000 0 0 {name=MNCRB2 W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3970 0 1 {name=l137 lab=ncrb}
+C {devices/lab_pin.sym} -20 4000 0 0 {name=l138 lab=ncasb}
+C {devices/lab_pin.sym} 20 4030 0 1 {name=l139 lab=vss}
+C {devices/lab_pin.sym} 20 4000 0 1 {name=l140 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4000 0 0 {name=MNCRB3 W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 3970 0 1 {name=l141 lab=ncrb}
+C {devices/lab_pin.sym} 380 4000 0 0 {name=l142 lab=ncasb}
+C {devices/lab_pin.sym} 420 4030 0 1 {name=l143 lab=vss}
+C {devices/lab_pin.sym} 420 4000 0 1 {name=l144 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4000 0 0 {name=MNCRB4 W=0.6 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3970 0 1 {name=l145 lab=ncrb}
+C {devices/lab_pin.sym} 780 4000 0 0 {name=l146 lab=ncasb}
+C {devices/lab_pin.sym} 820 4030 0 1 {name=l147 lab=vss}
+C {devices/lab_pin.sym} 820 4000 0 1 {name=l148 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 4000 0 0 {name=MNCASB W=88 L=1.5 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3970 0 1 {name=l149 lab=ncasb}
+C {devices/lab_pin.sym} 1180 4000 0 0 {name=l150 lab=ncasb}
+C {devices/lab_pin.sym} 1220 4030 0 1 {name=l151 lab=ncrb}
+C {devices/lab_pin.sym} 1220 4000 0 1 {name=l152 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 4000 0 0 {name=MNCSN W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3970 0 1 {name=l153 lab=ncasb}
+C {devices/lab_pin.sym} 1580 4000 0 0 {name=l154 lab=boostn}
+C {devices/lab_pin.sym} 1620 4030 0 1 {name=l155 lab=ncas}
+C {devices/lab_pin.sym} 1620 4000 0 1 {name=l156 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4300 0 0 {name=MNCSP W=40 L=0.5 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4270 0 1 {name=l157 lab=ncasb}
+C {devices/lab_pin.sym} -20 4300 0 0 {name=l158 lab=boostb}
+C {devices/lab_pin.sym} 20 4330 0 1 {name=l159 lab=ncas}
+C {devices/lab_pin.sym} 20 4300 0 1 {name=l160 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 4300 0 0 {name=MNCSB W=40 L=2 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 4270 0 1 {name=l161 lab=vdd}
+C {devices/lab_pin.sym} 380 4300 0 0 {name=l162 lab=pb}
+C {devices/lab_pin.sym} 420 4330 0 1 {name=l163 lab=ncbs}
+C {devices/lab_pin.sym} 420 4300 0 1 {name=l164 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4300 0 0 {name=MNCSE W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 4270 0 1 {name=l165 lab=ncbs}
+C {devices/lab_pin.sym} 780 4300 0 0 {name=l166 lab=boostn}
+C {devices/lab_pin.sym} 820 4330 0 1 {name=l167 lab=ncas}
+C {devices/lab_pin.sym} 820 4300 0 1 {name=l168 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4800 0 0 {name=MBTU W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4770 0 1 {name=l169 lab=vdd}
+C {devices/lab_pin.sym} -20 4800 0 0 {name=l170 lab=en}
+C {devices/lab_pin.sym} 20 4830 0 1 {name=l171 lab=boost}
+C {devices/lab_pin.sym} 20 4800 0 1 {name=l172 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 400 4800 0 0 {name=RBT W=0.69 L=430 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 4770 0 1 {name=l173 lab=boost}
+C {devices/lab_pin.sym} 400 4830 0 1 {name=l174 lab=boost_r}
+C {devices/lab_pin.sym} 380 4800 0 0 {name=l175 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4800 0 0 {name=MBTE W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 4770 0 1 {name=l176 lab=boost_r}
+C {devices/lab_pin.sym} 780 4800 0 0 {name=l177 lab=en}
+C {devices/lab_pin.sym} 820 4830 0 1 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 820 4800 0 1 {name=l179 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 4800 0 0 {name=CBT W=14 L=14 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 4770 0 1 {name=l180 lab=boost}
+C {devices/lab_pin.sym} 1200 4830 0 1 {name=l181 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 4800 0 0 {name=MBIP W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 4770 0 1 {name=l182 lab=vdd}
+C {devices/lab_pin.sym} 1580 4800 0 0 {name=l183 lab=boost}
+C {devices/lab_pin.sym} 1620 4830 0 1 {name=l184 lab=boostb}
+C {devices/lab_pin.sym} 1620 4800 0 1 {name=l185 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5100 0 0 {name=MBIN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5070 0 1 {name=l186 lab=boostb}
+C {devices/lab_pin.sym} -20 5100 0 0 {name=l187 lab=boost}
+C {devices/lab_pin.sym} 20 5130 0 1 {name=l188 lab=vss}
+C {devices/lab_pin.sym} 20 5100 0 1 {name=l189 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5100 0 0 {name=MBJP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5070 0 1 {name=l190 lab=vdd}
+C {devices/lab_pin.sym} 380 5100 0 0 {name=l191 lab=boostb}
+C {devices/lab_pin.sym} 420 5130 0 1 {name=l192 lab=boostn}
+C {devices/lab_pin.sym} 420 5100 0 1 {name=l193 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5100 0 0 {name=MBJN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 5070 0 1 {name=l194 lab=boostn}
+C {devices/lab_pin.sym} 780 5100 0 0 {name=l195 lab=boostb}
+C {devices/lab_pin.sym} 820 5130 0 1 {name=l196 lab=vss}
+C {devices/lab_pin.sym} 820 5100 0 1 {name=l197 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5600 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5570 0 1 {name=l198 lab=vdd}
+C {devices/lab_pin.sym} -20 5600 0 0 {name=l199 lab=fs1}
+C {devices/lab_pin.sym} 20 5630 0 1 {name=l200 lab=fs1}
+C {devices/lab_pin.sym} 20 5600 0 1 {name=l201 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5600 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5570 0 1 {name=l202 lab=fs1}
+C {devices/lab_pin.sym} 380 5600 0 0 {name=l203 lab=fsp}
+C {devices/lab_pin.sym} 420 5630 0 1 {name=l204 lab=fsp}
+C {devices/lab_pin.sym} 420 5600 0 1 {name=l205 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5600 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 5570 0 1 {name=l206 lab=fsp}
+C {devices/lab_pin.sym} 780 5600 0 0 {name=l207 lab=en}
+C {devices/lab_pin.sym} 820 5630 0 1 {name=l208 lab=fsps}
+C {devices/lab_pin.sym} 820 5600 0 1 {name=l209 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 5600 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 5570 0 1 {name=l210 lab=fsps}
+C {devices/lab_pin.sym} 1180 5600 0 0 {name=l211 lab=nb}
+C {devices/lab_pin.sym} 1220 5630 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 1220 5600 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 5600 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 5570 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} 1580 5600 0 0 {name=l215 lab=en}
+C {devices/lab_pin.sym} 1620 5630 0 1 {name=l216 lab=fsp}
+C {devices/lab_pin.sym} 1620 5600 0 1 {name=l217 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5900 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5870 0 1 {name=l218 lab=fn1}
+C {devices/lab_pin.sym} -20 5900 0 0 {name=l219 lab=fn1}
+C {devices/lab_pin.sym} 20 5930 0 1 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 20 5900 0 1 {name=l221 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 5900 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5870 0 1 {name=l222 lab=fsn}
+C {devices/lab_pin.sym} 380 5900 0 0 {name=l223 lab=fsn}
+C {devices/lab_pin.sym} 420 5930 0 1 {name=l224 lab=fn1}
+C {devices/lab_pin.sym} 420 5900 0 1 {name=l225 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 5900 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 5870 0 1 {name=l226 lab=fsns}
+C {devices/lab_pin.sym} 780 5900 0 0 {name=l227 lab=enb}
+C {devices/lab_pin.sym} 820 5930 0 1 {name=l228 lab=fsn}
+C {devices/lab_pin.sym} 820 5900 0 1 {name=l229 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 5900 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 5870 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 1180 5900 0 0 {name=l231 lab=pb}
+C {devices/lab_pin.sym} 1220 5930 0 1 {name=l232 lab=fsns}
+C {devices/lab_pin.sym} 1220 5900 0 1 {name=l233 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 5900 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 5870 0 1 {name=l234 lab=fsn}
+C {devices/lab_pin.sym} 1580 5900 0 0 {name=l235 lab=enb}
+C {devices/lab_pin.sym} 1620 5930 0 1 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 1620 5900 0 1 {name=l237 lab=vss}
