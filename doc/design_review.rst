@@ -70,8 +70,11 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - ``startup`` (100 ns ramp, bias currents), ``ramp`` (whole circuit with the sequencer, 40 us
        ramp, project row ``ramp_ready``) and ``bias_ramp`` at every corner. ``supply_ramp`` (whole
        circuit, vdd ramped in 100 ns and in 10 us) at ss_cold and ff_hot (project row
-       ``supply_ramp_ready``), recorded in ``runs/review_runs.md``. The 100 ns ramp at ss_cold
-       misses by 25.6 ns (pending ``wisgm:spec:supply_ramp_ready``).
+       ``supply_ramp_ready``), recorded in ``runs/review_runs.md``. On the 100 ns ramp at ss_cold
+       the cascode gate lines were far from their working points at out_en and the outputs ran to
+       the rails; with the cascode gate boost in ``xschem/summing.sch`` ready now follows the
+       settled output by 49.1 ns there and by 79.1 ns at ff_hot (``signoff sim signoff/wisgm.toml
+       supply_ramp --corner ss_cold|ff_hot --at ramp_time=1e-7``, extracted core).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
        only at the CMFB output hides it.
@@ -86,12 +89,13 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - At release the CMFB saw the source common mode and saturated.
      - Medium
      - The CMFB output current is bounded by its tail, and the post-release budget holds a CM slew.
+       The DDA is held at vocm from cmfb_en until out_en, so its integrator starts near its
+       working point instead of wound up to a rail (``xschem/cmfb.sch``).
      - ``wake_source_cm`` (wake with the source common mode at 0 V and at VDD, printing the output
        common mode at release and the pins' current while out_en is low) at every corner (project
-       rows ``wake_rail_settle`` and ``wake_rail_ready_margin``). At ss_hot with the source at
-       0 V ready rises 22.3 ns before the output settles (pending
-       ``wisgm:spec:wake_rail_ready_margin``). The DDA's input error is not printed, because the bench
-       reads the top level's ports only while the CMFB is redesigned for R2.
+       rows ``wake_rail_settle`` and ``wake_rail_ready_margin``). The least ready margin is
+       44.0 ns, at ss_hot with the source at 0 V. The DDA's input error is not printed, because
+       the bench reads the top level's ports only.
    * - DR10
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.
      - Medium
@@ -240,11 +244,11 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        3.0 V both outputs fell to 0.06 V with a ground-referenced source.
      - High
      - The DDA integrates the difference between the averaged outputs and vocm and drives the
-       reference input of a degenerated pair (20 kOhm between its sources sets its gm, not the
+       reference input of a degenerated pair (25 kOhm between its sources sets its gm, not the
        units' current) whose units cover one pair current a side at ff_hot with 3.0 V. The pair's
-       input, not the output common mode, carries the N-to-P transfer: the error is 0.44 mV at tt
-       and 0.70 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
-       schematic).
+       input, not the output common mode, carries the N-to-P transfer: the error is 0.45 mV at tt
+       and 0.73 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
+       extracted core).
      - ``branch`` at every corner (project row ``output_cm_error``) and at ff_hot with 3.0 V
        (``output_cm_error_low_supply``), ``ol`` and ``loop`` at ff_hot with 3.0 and 3.3 V in
        ``runs/crossings.md``.
@@ -288,16 +292,16 @@ trimming what is left. The findings and what became of each:
        their current, against an input common-mode gm of 208 to 237 uS; at tt with a source at 0 V
        and input common mode 0.825 V the common-mode loop was positive at DC.
      - High
-     - Both CMFB pairs are degenerated, and the fast pair's gm is set by 20 kOhm between its
-       sources and not by the units' current. The common-mode loop keeps 50.7 degrees at tt and
-       49.3 at ff_hot (``cmloop``, schematic).
+     - Both CMFB pairs are degenerated, and the fast pair's gm is set by 25 kOhm between its
+       sources and not by the units' current. The common-mode loop keeps 52.9 degrees at tt and
+       49.3 at ff_cold on the extracted core (``cmloop``).
      - ``cmloop`` through both transitions at every corner (row ``cmfb_phase_margin``) and the
        50 mV source common-mode step (``cm_step``).
    * - C3
      - The copy's cancellation rolls off at 14 to 25 MHz and reopens the common-mode loop of DR8.
      - Medium
      - There is no feed-forward copy to roll off. The DDA's integrating path reaches the fast
-       pair's strength near 1.5 MHz and the loop crosses unity at 30 to 46 MHz, so the fast pair
+       pair's strength near 1.5 MHz and the loop crosses unity at 21 to 42 MHz, so the fast pair
        alone sets the crossing.
      - ``cmloop`` at every corner.
    * - C4

@@ -175,3 +175,71 @@ Cascodes at L = 2 um lost 10 dB slow and cold
   61 dB, with the same operating point and both cascodes well saturated. The cause was not found.
   At L = 1.5 um the gain is 80 dB at ss_cold and 70 dB at ff_hot (open loop at the mid common mode,
   schematic), and the cascodes stay there.
+
+DDA wound up while out_en was low
+  While out_en is low the DDA's inputs are held at vocm and its integrator has no loop. Between
+  cmfb_en and out_en its output dx drifted from vdd to 0.96 V at ss_cold, against a working point
+  of 1.41 V. At release the fast pair was steered hard, both outputs fell to 0.3 V common mode, the
+  DDA then wound up the other way and the common mode overshot to 2.3 V. The differential output
+  entered its 0.5% band 483.4 ns after en, 12.2 ns after ready (``signoff sim signoff/wisgm.toml
+  wake --corner ss_cold``, extracted core). With dx held at a fixed 1.41 V in a copy of the deck
+  the outputs did not move at release and settled 35 ns after out_en, which located the cause.
+
+  Holding dx alone at vocm did not help, because the first-stage nodes dy and dx1 were still
+  settling from their power-down pull-ups (dy at 1.79 V against 1.46 V) and dragged dx through the
+  Miller capacitor at release. From cmfb_en until out_en the DDA's dy, dx1 and dx are now shorted
+  together and held at vocm, so the whole amplifier waits at its working point. Settling at
+  ss_cold fell to 346 ns and the ready margin rose to 125 ns with this change alone.
+
+Cascode gates slow after a fast supply ramp
+  On the 100 ns vdd ramp with en high, pcas starts near vdd and ncas near ground, and each line
+  charges several pF of cascode gate from a single bias unit at about 3 mV/ns. At out_en pcas was
+  2.32 V against 1.44 V and ncas 0.76 V against 1.28 V at ss_cold, the cascodes barely conducted,
+  both outputs ran to the top rail and then to 0.03 V, and ready stood high for 314.9 ns while
+  the differential output was outside its band (``signoff sim signoff/wisgm.toml supply_ramp
+  --corner ss_cold --at ramp_time=1e-7``, extracted core). With the DDA preset alone the figure
+  was 424.9 ns, because the outputs now left the rails later. In the wake bench the same lines
+  were still 0.3 V from their working points at out_en.
+
+  Four more units of each gate stack, at the same density, now drive the lines while out_en is
+  low. Current sources of four units alone moved the lines 0.3 V past their working points,
+  which the single diode then took over 100 ns to undo. The figure is 0 ns at ss_cold, with ready
+  117 ns after the output has settled.
+
+Cascode gates kicked at release, fast and hot
+  With the preset and the boost ending at out_en, the ready margin at ff_hot fell from 45.9 to
+  1.5 ns and the wake from a source at VDD missed by 20.6 ns. At release the cascodes' channels
+  drop from vdd to their working levels, and their channel charge kicks pcas down and ncas up by
+  about 0.8 V. The top cascode's source then sits below gpp, which is only 0.95 V under vdd at
+  ff_hot, so the P side loses its gain until the line recovers about 150 ns later. Before the
+  boost, pcas happened to be 0.3 V high at release and the kick landed it near its working point.
+  These attempts failed (``wake`` at ff_hot and ss_cold in a copy of the deck):
+
+  - MIM capacitors from out_en to pcas and from its complement to ncas, to cancel the kick. At
+    16 x 16 um the ready margin was 93 ns at ff_hot and 90 ns at ss_cold, but at 20 x 20 um the
+    lines were overdriven at ss_cold, both cascodes cut off and the output settled 168 ns after
+    ready.
+    The kick and the cancelling charge scale differently over the corners, so this was dropped.
+  - Keeping the boost for a time after release with its switches at the rails. When they opened,
+    the stacks' own channel and source charge flowed onto the lines and kicked them by 0.12 to
+    0.19 V, which took the output out of its band again.
+  - Switches turned off slowly by a weak inverter, NMOS only. A switch in series with a current
+    sink acts as its cascode and turns off last, so the sink pulled pcas down by 0.37 V.
+
+  The boost now lasts about 60 ns past release, set by 200 kOhm of res_high_po and a 14 x 14 um
+  MIM capacitor. Every boost switch sits on the line's side of its stack and the diode stacks
+  use transmission gates, so little charge reaches the lines when the boost ends. The ready
+  margin is 78.9 ns at ff_hot and 48.1 ns at ss_cold (``wake``, extracted core). At ss_cold this is
+  less than the 114 ns with the boost ending at release, because the lines still step by 30 to
+  50 mV when the boost ends about 95 ns after release.
+
+Common-mode loop margin on the extracted core
+  After the redesign the common-mode loop kept 43.8 deg at ff_cold on the extracted core, with the
+  crossing near 47 MHz at input common modes 0.6 V, 1.5 V and VDD (``signoff sim signoff/wisgm.toml
+  cmloop --corner ff_cold``). The tails' well junctions raise the input stage's own common-mode
+  transconductance at high frequency, which costs about 3 deg against the schematic core.
+  Larger feed-forward capacitors across the sense resistors (20 x 20 um) raised the crossing to
+  54 MHz and cut the margin to 39.6 deg. The fast pair's degeneration is now 25 kOhm instead of
+  20 kOhm, which lowers its transconductance by about 15% and moves the crossing to 42 MHz. The
+  DDA integrator still sets the DC error, so the output common-mode error over input common mode
+  stays below 1 mV at every corner (``branch``).

@@ -151,7 +151,7 @@ SUMMING["groups"] = [
         nfet("MNCR", "ncr", "ncas", "vss", "vss", 0.6, 1, 1, "triode"),
         pfet("MNCASS", "ncas", "pb", "vdd", "vdd", 10, 2, 1),
     ]),
-    ("CASCODE GATE BOOST", "The cascode gates carry several pF. They slew slowly from their power-down levels, and at release the cascodes' channel charge kicks them by up to 0.8 V. Four more units of each gate stack drive them while en is low and for about 60 ns after it rises. Every switch sits on the line's side of its stack, so the stack's own charge stays off the line when it opens.", [
+    ("CASCODE GATE BOOST", "The cascode gates carry several pF and are kicked by up to 0.8 V at release. Four more units of each gate stack drive them while en is low and for about 60 ns after, and every switch sits on the line's side so the stack's own charge stays off the line.", [
         pfet("MPCRB1", "pcrb", "pcasb", "vdd", "vdd", 1.25, 1, 1, "four copies of MPCR"),
         pfet("MPCRB2", "pcrb", "pcasb", "vdd", "vdd", 1.25, 1, 1),
         pfet("MPCRB3", "pcrb", "pcasb", "vdd", "vdd", 1.25, 1, 1),
@@ -276,7 +276,7 @@ CMFB["groups"] = [
         pfet("MDO1", "dx1", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
         pfet("MDOX", "dx", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
     ]),
-    ("DDA PRESET, out_en LOW", "While out_en is low the DDA's inputs see no error and its integrator has no loop, so it winds up to a rail and at release steers the fast pair fully. Its nodes are shorted and held at vocm from cmfb_en until out_en, so the integrator starts near its working point.", [
+    ("DDA PRESET, out_en LOW", "While out_en is low the DDA sees no error and its integrator has no loop, so it would wind up and steer the fast pair fully at release. Its nodes are shorted and held at vocm from cmfb_en until out_en.", [
         pfet("MPYX", "dy", "out_en", "dx1", "vdd", 2, 0.5, 1, "PMOS, the nodes start at vdd"),
         pfet("MPXX", "dx1", "out_en", "dx", "vdd", 2, 0.5, 1),
         nfet("MPXE", "dx", "cmfb_en", "preset", "vss", 4, 0.5, 1, "keeps vocm off the power-down pull-ups"),

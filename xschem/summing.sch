@@ -21,7 +21,7 @@ T {triode} 440 2540 0 0 0.15 0.15 {}
 T {cascode density} 1240 2540 0 0 0.15 0.15 {}
 T {triode} 1640 2540 0 0 0.15 0.15 {}
 T {CASCODE GATE BOOST} -20 3290 0 0 0.3 0.3 {}
-T {The cascode gates carry several pF. They slew slowly from their power-down levels, and at release the cascodes' channel charge kicks them by up to 0.8 V. Four more units of each gate stack drive them while en is low and for about 60 ns after it rises. Every switch sits on the line's side of its stack, so the stack's own charge stays off the line when it opens.} -20 3240 0 0 0.15 0.15 {}
+T {The cascode gates carry several pF and are kicked by up to 0.8 V at release. Four more units of each gate stack drive them while en is low and for about 60 ns after, and every switch sits on the line's side so the stack's own charge stays off the line.} -20 3240 0 0 0.15 0.15 {}
 T {four copies of MPCR} 40 3340 0 0 0.15 0.15 {}
 T {four copies of MNCR} 1640 3640 0 0 0.15 0.15 {}
 T {BOOST TIMER} -20 4690 0 0 0.3 0.3 {}
