@@ -287,9 +287,9 @@ CMFB["groups"] = [
         nfet("MREF", "mirror", "dx", "tail_m", "tail_m", 60, 1, 6),
         nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 12, 2, 3),
         nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 12, 2, 3),
-        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 54, "25 kOhm sets the loop gm, not the pair current"),
-        nfet("MTSWP", "tail_p", "cmfb_en", "tail_src_p", "vss", 8, 0.5, 1),
-        nfet("MTSWM", "tail_m", "cmfb_en", "tail_src_m", "vss", 8, 0.5, 1),
+        res("RDEG", "tail_m", "tail_p", "vss", 0.69, 48, "22 kOhm sets the loop gm, not the pair current"),
+        nfet("MTSWP", "tail_p", "cmfb_en", "tail_src_p", "vss", 16, 0.5, 1, "wide, so the tail sources keep their headroom"),
+        nfet("MTSWM", "tail_m", "cmfb_en", "tail_src_m", "vss", 16, 0.5, 1),
     ]),
     ("IB MIRROR", "", [
         pfet("MDIODE", "mirror", "mirror", "vdd", "vdd", 10, 1, 1),
