@@ -73,7 +73,7 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
        ``supply_ramp_ready``), recorded in ``runs/review_runs.md``. On the 100 ns ramp at ss_cold
        the cascode gate lines were far from their working points at out_en and the outputs ran to
        the rails; with the cascode gate boost in ``xschem/summing.sch`` ready now follows the
-       settled output by 49.1 ns there and by 79.1 ns at ff_hot (``signoff sim signoff/wisgm.toml
+       settled output by 49.1 ns there and by 80.1 ns at ff_hot (``signoff sim signoff/wisgm.toml
        supply_ramp --corner ss_cold|ff_hot --at ramp_time=1e-7``, extracted core).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
@@ -94,7 +94,7 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - ``wake_source_cm`` (wake with the source common mode at 0 V and at VDD, printing the output
        common mode at release and the pins' current while out_en is low) at every corner (project
        rows ``wake_rail_settle`` and ``wake_rail_ready_margin``). The least ready margin is
-       44.0 ns, at ss_hot with the source at 0 V. The DDA's input error is not printed, because
+       43.8 ns, at ss_hot with the source at 0 V. The DDA's input error is not printed, because
        the bench reads the top level's ports only.
    * - DR10
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.
@@ -244,7 +244,7 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        3.0 V both outputs fell to 0.06 V with a ground-referenced source.
      - High
      - The DDA integrates the difference between the averaged outputs and vocm and drives the
-       reference input of a degenerated pair (25 kOhm between its sources sets its gm, not the
+       reference input of a degenerated pair (22 kOhm between its sources sets its gm, not the
        units' current) whose units cover one pair current a side at ff_hot with 3.0 V. The pair's
        input, not the output common mode, carries the N-to-P transfer: the error is 0.45 mV at tt
        and 0.73 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
@@ -292,8 +292,8 @@ trimming what is left. The findings and what became of each:
        their current, against an input common-mode gm of 208 to 237 uS; at tt with a source at 0 V
        and input common mode 0.825 V the common-mode loop was positive at DC.
      - High
-     - Both CMFB pairs are degenerated, and the fast pair's gm is set by 25 kOhm between its
-       sources and not by the units' current. The common-mode loop keeps 52.9 degrees at tt and
+     - Both CMFB pairs are degenerated, and the fast pair's gm is set by 22 kOhm between its
+       sources and not by the units' current. The common-mode loop keeps 52.8 degrees at tt and
        49.3 at ff_cold on the extracted core (``cmloop``).
      - ``cmloop`` through both transitions at every corner (row ``cmfb_phase_margin``) and the
        50 mV source common-mode step (``cm_step``).
@@ -301,7 +301,7 @@ trimming what is left. The findings and what became of each:
      - The copy's cancellation rolls off at 14 to 25 MHz and reopens the common-mode loop of DR8.
      - Medium
      - There is no feed-forward copy to roll off. The DDA's integrating path reaches the fast
-       pair's strength near 1.5 MHz and the loop crosses unity at 21 to 42 MHz, so the fast pair
+       pair's strength near 1.5 MHz and the loop crosses unity at 20 to 46 MHz, so the fast pair
        alone sets the crossing.
      - ``cmloop`` at every corner.
    * - C4

@@ -203,8 +203,8 @@ Cascode gates slow after a fast supply ramp
 
   Four more units of each gate stack, at the same density, now drive the lines while out_en is
   low. Current sources of four units alone moved the lines 0.3 V past their working points,
-  which the single diode then took over 100 ns to undo. The figure is 0 ns at ss_cold, with ready
-  117 ns after the output has settled.
+  which the single diode then took over 100 ns to undo. With the stacks the figure is 0 ns at
+  ss_cold, and ready follows the settled output by 117 ns.
 
 Cascode gates kicked at release, fast and hot
   With the preset and the boost ending at out_en, the ready margin at ff_hot fell from 45.9 to
@@ -218,8 +218,8 @@ Cascode gates kicked at release, fast and hot
   - MIM capacitors from out_en to pcas and from its complement to ncas, to cancel the kick. At
     16 x 16 um the ready margin was 93 ns at ff_hot and 90 ns at ss_cold, but at 20 x 20 um the
     lines were overdriven at ss_cold, both cascodes cut off and the output settled 168 ns after
-    ready.
-    The kick and the cancelling charge scale differently over the corners, so this was dropped.
+    ready. The kick and the cancelling charge scale differently over the corners, so this was
+    dropped.
   - Keeping the boost for a time after release with its switches at the rails. When they opened,
     the stacks' own channel and source charge flowed onto the lines and kicked them by 0.12 to
     0.19 V, which took the output out of its band again.
@@ -229,17 +229,30 @@ Cascode gates kicked at release, fast and hot
   The boost now lasts about 60 ns past release, set by 200 kOhm of res_high_po and a 14 x 14 um
   MIM capacitor. Every boost switch sits on the line's side of its stack and the diode stacks
   use transmission gates, so little charge reaches the lines when the boost ends. The ready
-  margin is 78.9 ns at ff_hot and 48.1 ns at ss_cold (``wake``, extracted core). At ss_cold this is
+  margin is 79.3 ns at ff_hot and 47.9 ns at ss_cold (``wake``, extracted core). At ss_cold this is
   less than the 114 ns with the boost ending at release, because the lines still step by 30 to
-  50 mV when the boost ends about 95 ns after release.
+  50 mV when the boost ends about 95 ns after release. While out_en is low the boost draws about
+  0.2 mA more from vdd at ff_hot (936 against 736 uA in ``hold``), and none once it has ended.
 
 Common-mode loop margin on the extracted core
   After the redesign the common-mode loop kept 43.8 deg at ff_cold on the extracted core, with the
   crossing near 47 MHz at input common modes 0.6 V, 1.5 V and VDD (``signoff sim signoff/wisgm.toml
   cmloop --corner ff_cold``). The tails' well junctions raise the input stage's own common-mode
-  transconductance at high frequency, which costs about 3 deg against the schematic core.
-  Larger feed-forward capacitors across the sense resistors (20 x 20 um) raised the crossing to
-  54 MHz and cut the margin to 39.6 deg. The fast pair's degeneration is now 25 kOhm instead of
-  20 kOhm, which lowers its transconductance by about 15% and moves the crossing to 42 MHz. The
-  DDA integrator still sets the DC error, so the output common-mode error over input common mode
-  stays below 1 mV at every corner (``branch``).
+  transconductance at high frequency, which costs about 4 deg against the schematic core (53.1
+  against 49.3 deg with the final fast pair, ``--schematic``).
+  These attempts were run (``cmloop`` at ff_cold, ``branch`` at ss_hot, extracted core):
+
+  - Larger feed-forward capacitors across the sense resistors (20 x 20 um) raised the crossing to
+    54 MHz and cut the margin to 39.6 deg.
+  - 25 kOhm of degeneration lowered the fast pair's transconductance by about 15% and gave
+    49.3 deg, but the summing-branch current ratio at ss_hot rose from 1.417 to 1.486 against
+    the project's 1.5, and the peak of the 50 mV common-mode step (``cm_step`` at tt) from 34 to
+    46 mV.
+  - Tail switches twice as wide (16 um) alone, at 20 kOhm, gave 46.5 deg with the branch ratio
+    unchanged.
+
+  The fast pair now has 22 kOhm of degeneration and the wider tail switches. The margin is
+  49.3 deg at ff_cold and 52.0 deg or more at the other corners, the branch ratio at ss_hot is
+  1.443, and the crossing lies between 20 and 46 MHz over the corners. The DDA integrator still
+  sets the DC error, so the output common-mode error over input common mode stays below 1 mV
+  (``branch``).
