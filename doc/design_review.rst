@@ -247,7 +247,7 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        reference input of a degenerated pair (22 kOhm between its sources sets its gm, not the
        units' current) whose units cover one pair current a side at ff_hot with 3.0 V. The pair's
        input, not the output common mode, carries the N-to-P transfer: the error is 0.45 mV at tt
-       and 0.73 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
+       and 0.71 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
        extracted core).
      - ``branch`` at every corner (project row ``output_cm_error``) and at ff_hot with 3.0 V
        (``output_cm_error_low_supply``), ``ol`` and ``loop`` at ff_hot with 3.0 and 3.3 V in

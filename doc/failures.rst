@@ -253,6 +253,7 @@ Common-mode loop margin on the extracted core
 
   The fast pair now has 22 kOhm of degeneration and the wider tail switches. The margin is
   49.3 deg at ff_cold and 52.0 deg or more at the other corners, the branch ratio at ss_hot is
-  1.443, and the crossing lies between 20 and 46 MHz over the corners. The DDA integrator still
+  1.443, the common-mode step's peak is 39 mV at tt, and the crossing lies between 20 and 46 MHz
+  over the corners. The DDA integrator still
   sets the DC error, so the output common-mode error over input common mode stays below 1 mV
   (``branch``).
