@@ -26,7 +26,8 @@ T {four copies of MPCR} 40 3340 0 0 0.15 0.15 {}
 T {four copies of MNCR} 1640 3640 0 0 0.15 0.15 {}
 T {BOOST TIMER} -20 4690 0 0 0.3 0.3 {}
 T {200 kOhm and CBT hold the boost about 60 ns} 440 4740 0 0 0.15 0.15 {}
-T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 5490 0 0 0.3 0.3 {}
+T {three stages square the slow RC edge} 1640 4740 0 0 0.15 0.15 {}
+T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 5790 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=nb}
@@ -273,70 +274,90 @@ C {devices/lab_pin.sym} 1200 4830 0 1 {name=l181 lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 4800 0 0 {name=MBIP W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 4770 0 1 {name=l182 lab=vdd}
 C {devices/lab_pin.sym} 1580 4800 0 0 {name=l183 lab=boost}
-C {devices/lab_pin.sym} 1620 4830 0 1 {name=l184 lab=boostb}
+C {devices/lab_pin.sym} 1620 4830 0 1 {name=l184 lab=boost1}
 C {devices/lab_pin.sym} 1620 4800 0 1 {name=l185 lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5100 0 0 {name=MBIN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5070 0 1 {name=l186 lab=boostb}
+C {devices/lab_pin.sym} 20 5070 0 1 {name=l186 lab=boost1}
 C {devices/lab_pin.sym} -20 5100 0 0 {name=l187 lab=boost}
 C {devices/lab_pin.sym} 20 5130 0 1 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 20 5100 0 1 {name=l189 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5100 0 0 {name=MBJP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5100 0 0 {name=MBKP W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 5070 0 1 {name=l190 lab=vdd}
-C {devices/lab_pin.sym} 380 5100 0 0 {name=l191 lab=boostb}
-C {devices/lab_pin.sym} 420 5130 0 1 {name=l192 lab=boostn}
+C {devices/lab_pin.sym} 380 5100 0 0 {name=l191 lab=boost1}
+C {devices/lab_pin.sym} 420 5130 0 1 {name=l192 lab=boost2}
 C {devices/lab_pin.sym} 420 5100 0 1 {name=l193 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5100 0 0 {name=MBJN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 5070 0 1 {name=l194 lab=boostn}
-C {devices/lab_pin.sym} 780 5100 0 0 {name=l195 lab=boostb}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5100 0 0 {name=MBKN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 5070 0 1 {name=l194 lab=boost2}
+C {devices/lab_pin.sym} 780 5100 0 0 {name=l195 lab=boost1}
 C {devices/lab_pin.sym} 820 5130 0 1 {name=l196 lab=vss}
 C {devices/lab_pin.sym} 820 5100 0 1 {name=l197 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5600 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5570 0 1 {name=l198 lab=vdd}
-C {devices/lab_pin.sym} -20 5600 0 0 {name=l199 lab=fs1}
-C {devices/lab_pin.sym} 20 5630 0 1 {name=l200 lab=fs1}
-C {devices/lab_pin.sym} 20 5600 0 1 {name=l201 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5600 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 5570 0 1 {name=l202 lab=fs1}
-C {devices/lab_pin.sym} 380 5600 0 0 {name=l203 lab=fsp}
-C {devices/lab_pin.sym} 420 5630 0 1 {name=l204 lab=fsp}
-C {devices/lab_pin.sym} 420 5600 0 1 {name=l205 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5600 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 5570 0 1 {name=l206 lab=fsp}
-C {devices/lab_pin.sym} 780 5600 0 0 {name=l207 lab=en}
-C {devices/lab_pin.sym} 820 5630 0 1 {name=l208 lab=fsps}
-C {devices/lab_pin.sym} 820 5600 0 1 {name=l209 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 5600 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 5570 0 1 {name=l210 lab=fsps}
-C {devices/lab_pin.sym} 1180 5600 0 0 {name=l211 lab=nb}
-C {devices/lab_pin.sym} 1220 5630 0 1 {name=l212 lab=vss}
-C {devices/lab_pin.sym} 1220 5600 0 1 {name=l213 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 5600 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 5570 0 1 {name=l214 lab=vdd}
-C {devices/lab_pin.sym} 1580 5600 0 0 {name=l215 lab=en}
-C {devices/lab_pin.sym} 1620 5630 0 1 {name=l216 lab=fsp}
-C {devices/lab_pin.sym} 1620 5600 0 1 {name=l217 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 5900 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 5870 0 1 {name=l218 lab=fn1}
-C {devices/lab_pin.sym} -20 5900 0 0 {name=l219 lab=fn1}
-C {devices/lab_pin.sym} 20 5930 0 1 {name=l220 lab=vss}
-C {devices/lab_pin.sym} 20 5900 0 1 {name=l221 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 5900 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 5870 0 1 {name=l222 lab=fsn}
-C {devices/lab_pin.sym} 380 5900 0 0 {name=l223 lab=fsn}
-C {devices/lab_pin.sym} 420 5930 0 1 {name=l224 lab=fn1}
-C {devices/lab_pin.sym} 420 5900 0 1 {name=l225 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 5900 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 5870 0 1 {name=l226 lab=fsns}
-C {devices/lab_pin.sym} 780 5900 0 0 {name=l227 lab=enb}
-C {devices/lab_pin.sym} 820 5930 0 1 {name=l228 lab=fsn}
-C {devices/lab_pin.sym} 820 5900 0 1 {name=l229 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 5900 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 5870 0 1 {name=l230 lab=vdd}
-C {devices/lab_pin.sym} 1180 5900 0 0 {name=l231 lab=pb}
-C {devices/lab_pin.sym} 1220 5930 0 1 {name=l232 lab=fsns}
-C {devices/lab_pin.sym} 1220 5900 0 1 {name=l233 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 5900 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 5870 0 1 {name=l234 lab=fsn}
-C {devices/lab_pin.sym} 1580 5900 0 0 {name=l235 lab=enb}
-C {devices/lab_pin.sym} 1620 5930 0 1 {name=l236 lab=vss}
-C {devices/lab_pin.sym} 1620 5900 0 1 {name=l237 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 5100 0 0 {name=MBLP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 5070 0 1 {name=l198 lab=vdd}
+C {devices/lab_pin.sym} 1180 5100 0 0 {name=l199 lab=boost2}
+C {devices/lab_pin.sym} 1220 5130 0 1 {name=l200 lab=boostb}
+C {devices/lab_pin.sym} 1220 5100 0 1 {name=l201 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 5100 0 0 {name=MBLN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 5070 0 1 {name=l202 lab=boostb}
+C {devices/lab_pin.sym} 1580 5100 0 0 {name=l203 lab=boost2}
+C {devices/lab_pin.sym} 1620 5130 0 1 {name=l204 lab=vss}
+C {devices/lab_pin.sym} 1620 5100 0 1 {name=l205 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5400 0 0 {name=MBJP W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5370 0 1 {name=l206 lab=vdd}
+C {devices/lab_pin.sym} -20 5400 0 0 {name=l207 lab=boostb}
+C {devices/lab_pin.sym} 20 5430 0 1 {name=l208 lab=boostn}
+C {devices/lab_pin.sym} 20 5400 0 1 {name=l209 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 5400 0 0 {name=MBJN W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5370 0 1 {name=l210 lab=boostn}
+C {devices/lab_pin.sym} 380 5400 0 0 {name=l211 lab=boostb}
+C {devices/lab_pin.sym} 420 5430 0 1 {name=l212 lab=vss}
+C {devices/lab_pin.sym} 420 5400 0 1 {name=l213 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 5900 0 0 {name=MFSP1 W=5.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 5870 0 1 {name=l214 lab=vdd}
+C {devices/lab_pin.sym} -20 5900 0 0 {name=l215 lab=fs1}
+C {devices/lab_pin.sym} 20 5930 0 1 {name=l216 lab=fs1}
+C {devices/lab_pin.sym} 20 5900 0 1 {name=l217 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 5900 0 0 {name=MFSP2 W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 5870 0 1 {name=l218 lab=fs1}
+C {devices/lab_pin.sym} 380 5900 0 0 {name=l219 lab=fsp}
+C {devices/lab_pin.sym} 420 5930 0 1 {name=l220 lab=fsp}
+C {devices/lab_pin.sym} 420 5900 0 1 {name=l221 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 5900 0 0 {name=MFSPW W=4 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 5870 0 1 {name=l222 lab=fsp}
+C {devices/lab_pin.sym} 780 5900 0 0 {name=l223 lab=en}
+C {devices/lab_pin.sym} 820 5930 0 1 {name=l224 lab=fsps}
+C {devices/lab_pin.sym} 820 5900 0 1 {name=l225 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 5900 0 0 {name=MFSPS W=4 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 5870 0 1 {name=l226 lab=fsps}
+C {devices/lab_pin.sym} 1180 5900 0 0 {name=l227 lab=nb}
+C {devices/lab_pin.sym} 1220 5930 0 1 {name=l228 lab=vss}
+C {devices/lab_pin.sym} 1220 5900 0 1 {name=l229 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 5900 0 0 {name=MFSPU W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 5870 0 1 {name=l230 lab=vdd}
+C {devices/lab_pin.sym} 1580 5900 0 0 {name=l231 lab=en}
+C {devices/lab_pin.sym} 1620 5930 0 1 {name=l232 lab=fsp}
+C {devices/lab_pin.sym} 1620 5900 0 1 {name=l233 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 6200 0 0 {name=MFSN1 W=1.3 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 6170 0 1 {name=l234 lab=fn1}
+C {devices/lab_pin.sym} -20 6200 0 0 {name=l235 lab=fn1}
+C {devices/lab_pin.sym} 20 6230 0 1 {name=l236 lab=vss}
+C {devices/lab_pin.sym} 20 6200 0 1 {name=l237 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 6200 0 0 {name=MFSN2 W=2 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 6170 0 1 {name=l238 lab=fsn}
+C {devices/lab_pin.sym} 380 6200 0 0 {name=l239 lab=fsn}
+C {devices/lab_pin.sym} 420 6230 0 1 {name=l240 lab=fn1}
+C {devices/lab_pin.sym} 420 6200 0 1 {name=l241 lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 6200 0 0 {name=MFSNW W=4 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 820 6170 0 1 {name=l242 lab=fsns}
+C {devices/lab_pin.sym} 780 6200 0 0 {name=l243 lab=enb}
+C {devices/lab_pin.sym} 820 6230 0 1 {name=l244 lab=fsn}
+C {devices/lab_pin.sym} 820 6200 0 1 {name=l245 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 6200 0 0 {name=MFSNS W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 6170 0 1 {name=l246 lab=vdd}
+C {devices/lab_pin.sym} 1180 6200 0 0 {name=l247 lab=pb}
+C {devices/lab_pin.sym} 1220 6230 0 1 {name=l248 lab=fsns}
+C {devices/lab_pin.sym} 1220 6200 0 1 {name=l249 lab=vdd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 6200 0 0 {name=MFSND W=2 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 6170 0 1 {name=l250 lab=fsn}
+C {devices/lab_pin.sym} 1580 6200 0 0 {name=l251 lab=enb}
+C {devices/lab_pin.sym} 1620 6230 0 1 {name=l252 lab=vss}
+C {devices/lab_pin.sym} 1620 6200 0 1 {name=l253 lab=vss}
