@@ -73,7 +73,7 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
        ``supply_ramp_ready``), recorded in ``runs/review_runs.md``. On the 100 ns ramp at ss_cold
        the cascode gate lines were far from their working points at out_en and the outputs ran to
        the rails; with the cascode gate boost in ``xschem/summing.sch`` ready now follows the
-       settled output by 49.1 ns there and by 80.1 ns at ff_hot (``signoff sim signoff/wisgm.toml
+       settled output by 56.0 ns there and by 93.2 ns at ff_hot (``signoff sim signoff/wisgm.toml
        supply_ramp --corner ss_cold|ff_hot --at ramp_time=1e-7``, extracted core).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
@@ -94,7 +94,7 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - ``wake_source_cm`` (wake with the source common mode at 0 V and at VDD, printing the output
        common mode at release and the pins' current while out_en is low) at every corner (project
        rows ``wake_rail_settle`` and ``wake_rail_ready_margin``). The least ready margin is
-       43.8 ns, at ss_hot with the source at 0 V. The DDA's input error is not printed, because
+       51.3 ns, at ss_hot with the source at VDD. The DDA's input error is not printed, because
        the bench reads the top level's ports only.
    * - DR10
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.

@@ -228,11 +228,15 @@ Cascode gates kicked at release, fast and hot
 
   The boost now lasts about 60 ns past release, set by 200 kOhm of res_high_po and a 14 x 14 um
   MIM capacitor. Every boost switch sits on the line's side of its stack and the diode stacks
-  use transmission gates, so little charge reaches the lines when the boost ends. The ready
-  margin is 79.3 ns at ff_hot and 47.9 ns at ss_cold (``wake``, extracted core). At ss_cold this is
-  less than the 114 ns with the boost ending at release, because the lines still step by 30 to
-  50 mV when the boost ends about 95 ns after release. While out_en is low the boost draws about
-  0.2 mA more from vdd at ff_hot (936 against 736 uA in ``hold``), and none once it has ended.
+  use transmission gates, so little charge reaches the lines when the boost ends. With two
+  inverters after the slow RC node the switch gates still moved over several ns, the sinks
+  outlived the diodes as above, and the lines stepped by 50 to 80 mV. Four stages now square the
+  edge, the step is below 20 mV, and the ready margin is 93.1 ns at ff_hot, 73.4 ns at tt and
+  56.0 ns at ss_cold (``wake``, extracted core). At tt and ss_cold this is less than with the
+  boost ending at release (96 and 115 ns), because the output's last excursion now comes when the
+  boost ends.
+  While out_en is low the boost draws about 0.2 mA more from vdd at ff_hot (936 against 736 uA in
+  ``hold``), and none once it has ended.
 
 Common-mode loop margin on the extracted core
   After the redesign the common-mode loop kept 43.8 deg at ff_cold on the extracted core, with the

@@ -176,7 +176,7 @@ SUMMING["groups"] = [
         res("RBT", "boost", "boost_r", "vss", 0.69, 430, "200 kOhm and CBT hold the boost about 60 ns"),
         nfet("MBTE", "boost_r", "en", "vss", "vss", 1, 0.5, 1),
         cap("CBT", "boost", "vss", 14, 14),
-        pfet("MBIP", "boost1", "boost", "vdd", "vdd", 1, 0.5, 1, "three stages square the slow RC edge"),
+        pfet("MBIP", "boost1", "boost", "vdd", "vdd", 1, 0.5, 1, "four stages square the slow RC edge"),
         nfet("MBIN", "boost1", "boost", "vss", "vss", 1, 0.5, 1),
         pfet("MBKP", "boost2", "boost1", "vdd", "vdd", 1, 0.5, 1),
         nfet("MBKN", "boost2", "boost1", "vss", "vss", 1, 0.5, 1),

@@ -26,7 +26,7 @@ T {four copies of MPCR} 40 3340 0 0 0.15 0.15 {}
 T {four copies of MNCR} 1640 3640 0 0 0.15 0.15 {}
 T {BOOST TIMER} -20 4690 0 0 0.3 0.3 {}
 T {200 kOhm and CBT hold the boost about 60 ns} 440 4740 0 0 0.15 0.15 {}
-T {three stages square the slow RC edge} 1640 4740 0 0 0.15 0.15 {}
+T {four stages square the slow RC edge} 1640 4740 0 0 0.15 0.15 {}
 T {FLOATING SOURCE GATES, OFF WITH en LOW} -20 5790 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
