@@ -225,3 +225,89 @@ out_en's shifter came up enabled on a vdd ramp, slow and hot
   start. It carries no DC current. The enables stay below 0.015% of vdd at every corner on the
   0.5 us ramp, and on the 20 us ramp at ss_hot. The shifter's delay at ss_cold with vdd 3.6 V
   went from 2.13 to 3.00 ns (``shifter``), because M3 must now also discharge the capacitor.
+
+DDA wound up while out_en was low
+  While out_en is low the DDA's inputs are held at vocm and its integrator has no loop. Between
+  cmfb_en and out_en its output dx drifted from vdd to 0.96 V at ss_cold, against a working point
+  of 1.41 V. At release the fast pair was steered hard, both outputs fell to 0.3 V common mode, the
+  DDA then wound up the other way and the common mode overshot to 2.3 V. The differential output
+  entered its 0.5% band 483.4 ns after en, 12.2 ns after ready (``signoff sim signoff/wisgm.toml
+  wake --corner ss_cold``, extracted core). With dx held at a fixed 1.41 V in a copy of the deck
+  the outputs did not move at release and settled 35 ns after out_en, which located the cause.
+
+  Holding dx alone at vocm did not help, because the first-stage nodes dy and dx1 were still
+  settling from their power-down pull-ups (dy at 1.79 V against 1.46 V) and dragged dx through the
+  Miller capacitor at release. From cmfb_en until out_en the DDA's dy, dx1 and dx are now shorted
+  together and held at vocm, so the whole amplifier waits at its working point. Settling at
+  ss_cold fell to 346 ns and the ready margin rose to 125 ns with this change alone.
+
+Cascode gates slow after a fast supply ramp
+  On the 100 ns vdd ramp with en high, pcas starts near vdd and ncas near ground, and each line
+  charges several pF of cascode gate from a single bias unit at about 3 mV/ns. At out_en pcas was
+  2.32 V against 1.44 V and ncas 0.76 V against 1.28 V at ss_cold, the cascodes barely conducted,
+  both outputs ran to the top rail and then to 0.03 V, and ready stood high for 314.9 ns while
+  the differential output was outside its band (``signoff sim signoff/wisgm.toml supply_ramp
+  --corner ss_cold --at ramp_time=1e-7``, extracted core). With the DDA preset alone the figure
+  was 424.9 ns, because the outputs now left the rails later. In the wake bench the same lines
+  were still 0.3 V from their working points at out_en.
+
+  Four more units of each gate stack, at the same density, now drive the lines while out_en is
+  low. Current sources of four units alone moved the lines 0.3 V past their working points,
+  which the single diode then took over 100 ns to undo. With the stacks the figure is 0 ns at
+  ss_cold, and ready follows the settled output by 117 ns.
+
+Cascode gates kicked at release, fast and hot
+  With the preset and the boost ending at out_en, the ready margin at ff_hot fell from 45.9 to
+  1.5 ns and the wake from a source at VDD missed by 20.6 ns. At release the cascodes' channels
+  drop from vdd to their working levels, and their channel charge kicks pcas down and ncas up by
+  about 0.8 V. The top cascode's source then sits below gpp, which is only 0.95 V under vdd at
+  ff_hot, so the P side loses its gain until the line recovers about 150 ns later. Before the
+  boost, pcas happened to be 0.3 V high at release and the kick landed it near its working point.
+  These attempts failed (``wake`` at ff_hot and ss_cold in a copy of the deck):
+
+  - MIM capacitors from out_en to pcas and from its complement to ncas, to cancel the kick. At
+    16 x 16 um the ready margin was 93 ns at ff_hot and 90 ns at ss_cold, but at 20 x 20 um the
+    lines were overdriven at ss_cold, both cascodes cut off and the output settled 168 ns after
+    ready. The kick and the cancelling charge scale differently over the corners, so this was
+    dropped.
+  - Keeping the boost for a time after release with its switches at the rails. When they opened,
+    the stacks' own channel and source charge flowed onto the lines and kicked them by 0.12 to
+    0.19 V, which took the output out of its band again.
+  - Switches turned off slowly by a weak inverter, NMOS only. A switch in series with a current
+    sink acts as its cascode and turns off last, so the sink pulled pcas down by 0.37 V.
+
+  The boost now lasts about 60 ns past release, set by 200 kOhm of res_high_po and a 14 x 14 um
+  MIM capacitor. Every boost switch sits on the line's side of its stack and the diode stacks
+  use transmission gates, so little charge reaches the lines when the boost ends. With two
+  inverters after the slow RC node the switch gates still moved over several ns, the sinks
+  outlived the diodes as above, and the lines stepped by 50 to 80 mV. Four stages now square the
+  edge, the step is below 20 mV, and the ready margin is 93.1 ns at ff_hot, 73.4 ns at tt and
+  56.0 ns at ss_cold (``wake``, extracted core). At tt and ss_cold this is less than with the
+  boost ending at release (96 and 115 ns), because the output's last excursion now comes when the
+  boost ends.
+  While out_en is low the boost draws about 0.2 mA more from vdd at ff_hot (936 against 736 uA in
+  ``hold``), and none once it has ended.
+
+Common-mode loop margin on the extracted core
+  After the redesign the common-mode loop kept 43.8 deg at ff_cold on the extracted core, with the
+  crossing near 47 MHz at input common modes 0.6 V, 1.5 V and VDD (``signoff sim signoff/wisgm.toml
+  cmloop --corner ff_cold``). The tails' well junctions raise the input stage's own common-mode
+  transconductance at high frequency, which costs about 4 deg against the schematic core (53.1
+  against 49.3 deg with the final fast pair, ``--schematic``).
+  These attempts were run (``cmloop`` at ff_cold, ``branch`` at ss_hot, extracted core):
+
+  - Larger feed-forward capacitors across the sense resistors (20 x 20 um) raised the crossing to
+    54 MHz and cut the margin to 39.6 deg.
+  - 25 kOhm of degeneration lowered the fast pair's transconductance by about 15% and gave
+    49.3 deg, but the summing-branch current ratio at ss_hot rose from 1.417 to 1.486 against
+    the project's 1.5, and the peak of the 50 mV common-mode step (``cm_step`` at tt) from 34 to
+    46 mV.
+  - Tail switches twice as wide (16 um) alone, at 20 kOhm, gave 46.5 deg with the branch ratio
+    unchanged.
+
+  The fast pair now has 22 kOhm of degeneration and the wider tail switches. The margin is
+  49.3 deg at ff_cold and 52.0 deg or more at the other corners, the branch ratio at ss_hot is
+  1.443, the common-mode step's peak is 39 mV at tt, and the crossing lies between 20 and 46 MHz
+  over the corners. The DDA integrator still
+  sets the DC error, so the output common-mode error over input common mode stays below 1 mV
+  (``branch``).
