@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
+from circuit import bare_tokens, join_continuations  # noqa: E402
 from settle import MeasurementError  # noqa: E402
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -27,26 +28,6 @@ MUTED_TOLERANCE = 1e-3  # in the bench's unit; a muted draw still moves a figure
 
 
 # NETLIST
-
-def join_continuations(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def bare_tokens(tokens):
-    """Nodes and model of an instance line: the tokens before the first parameter."""
-    bare = []
-    for token in tokens[1:]:
-        if "=" in token:
-            break
-        bare.append(token)
-    return bare
-
 
 class Netlist:
     """Subcircuits and top-level instances of a deck and its cells file."""
