@@ -311,3 +311,14 @@ Common-mode loop margin on the extracted core
   over the corners. The DDA integrator still
   sets the DC error, so the output common-mode error over input common mode stays below 1 mV
   (``branch``).
+
+bias_ok tripped by the release of the outputs, slow and hot with res and cap low
+  At the crossing of ss devices at 85 C and 3.0 V with res and cap low, the wake never raised
+  ready (``make crossings``, extracted core, and the first cut's crossing record as well). When
+  out_en released the outputs, the fold and tail drains kicked nb up by 100 mV and pb down by
+  60 mV for about 40 ns. The replica check of bias_ok saw its sink outrun its source, bias_ok fell,
+  and the sequencer powered the amplifier down and started again. Gate capacitors of about 5 pF
+  on both lines held bias_ok but moved bias_startup at ss_cold from 84 to 162 ns against 150.
+  Capacitors of about 2.4 pF (80/10 thick-oxide gates, ``xschem/bias.sch``) hold bias_ok through
+  the release at that crossing, with bias_startup at 124 ns at ss_cold (``signoff sim
+  signoff/wisgm.toml startup --corner ss_cold``, schematic bias).

@@ -363,3 +363,15 @@ C {devices/lab_pin.sym} 1220 4170 0 1 {name=l232 lab=bias_ok}
 C {devices/lab_pin.sym} 1180 4200 0 0 {name=l233 lab=okb}
 C {devices/lab_pin.sym} 1220 4230 0 1 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 1220 4200 0 1 {name=l235 lab=vss}
+T {LINE DECOUPLING} -20 4490 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 4600 0 0 {name=MCN W=80 L=10 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 4570 0 1 {name=l244 lab=vss}
+C {devices/lab_pin.sym} -20 4600 0 0 {name=l245 lab=nb}
+C {devices/lab_pin.sym} 20 4630 0 1 {name=l246 lab=vss}
+C {devices/lab_pin.sym} 20 4600 0 1 {name=l247 lab=vss}
+T {gate capacitors, about 2.4 pF each: the release of the outputs kicks both lines through the fold and tail drains, and bias_ok's replica check trips slow, hot and with res low} 40 4540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 4600 0 0 {name=MCP W=80 L=10 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 420 4570 0 1 {name=l248 lab=vdd}
+C {devices/lab_pin.sym} 380 4600 0 0 {name=l249 lab=pb}
+C {devices/lab_pin.sym} 420 4630 0 1 {name=l250 lab=vdd}
+C {devices/lab_pin.sym} 420 4600 0 1 {name=l251 lab=vdd}
