@@ -369,7 +369,7 @@ C {devices/lab_pin.sym} 20 4570 0 1 {name=l244 lab=vss}
 C {devices/lab_pin.sym} -20 4600 0 0 {name=l245 lab=nb}
 C {devices/lab_pin.sym} 20 4630 0 1 {name=l246 lab=vss}
 C {devices/lab_pin.sym} 20 4600 0 1 {name=l247 lab=vss}
-T {gate capacitors, about 2.4 pF each: the release of the outputs kicks both lines through the fold and tail drains, and bias_ok's replica check trips slow, hot and with res low} 40 4540 0 0 0.15 0.15 {}
+T {about 2.4 pF each, so the release kick of the outputs leaves bias_ok alone} 40 4540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 4600 0 0 {name=MCP W=80 L=10 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 420 4570 0 1 {name=l248 lab=vdd}
 C {devices/lab_pin.sym} 380 4600 0 0 {name=l249 lab=pb}
