@@ -26,7 +26,7 @@ mV for the largest loop errors seen. Half the differential output is printed apa
 ``loop_error_mv`` (sign chosen so that it equals the offset where the network is exact), and the
 row does not read it. Earlier revisions of the bench printed only the loop error as ``vos_mv``, so
 their figures (20.4 mV in the design review, 18.7 mV before the summing circuit's redesign and 29.1
-mV on the present circuit) include the network. With mismatch on the amplifier alone the two
+mV just after it) include the network. With mismatch on the amplifier alone the two
 readings are equal at every common mode, and with mismatch on the network alone the offset stays
 below 0.001 mV (table below). With both, they still differ by up to 1.0 mV at 0.5 VDD, where the
 network carries no DC current of its own, because the network's mismatch acts on the output
@@ -43,12 +43,12 @@ sees in the whole run. Seed 1 with every device active must reproduce the sign-o
 sample, and a run with every device muted must not move between seeds, or the table is not written.
 A cell whose sigma exceeds 0.25 mV is split again by gate net and polarity.
 
-The table below is from ``make offset-contributions`` (``python3 tools/offset_contributions.py
---out build/offset``, bench ``offset`` of ``signoff/wisgm.toml`` at tt, seeds 1 to 30) on the
-present circuit, with the redesigned summing circuit, output stage and CMFB. The input core is its
-extraction and every other block is its schematic with estimated wire loads. Its output is
-``build/offset/contributions.md`` and ``contributions.csv``, and the run takes about 18 minutes on
-two cores.
+The table below is from the tool behind ``make offset-contributions``, run as ``python3
+tools/offset_contributions.py --out build/offset --jobs 3`` (bench ``offset`` of
+``signoff/wisgm.toml`` at tt, seeds 1 to 30) on the final circuit, with the CMFB's 22 kOhm fast
+pair, the DDA preset and the cascode gate boost. The input core is its extraction and every other
+block is its schematic with estimated wire loads. Its output is ``build/offset/contributions.md``
+and ``contributions.csv``, and the run took 16 minutes with three jobs.
 
 Each figure is the input offset sigma in mV that the group causes alone. A sigma from 30 samples is
 known to about 13%. The worst-CM column is the sigma of each sample's worst common mode, as the row
@@ -68,46 +68,46 @@ error.
      - loop error
    * - CMFB-controlled bottom units
      - MBCP, MBCM, MCMN
-     - 8.329
-     - 6.589
-     - 4.060
-     - 8.329
-     - 8.329
+     - 7.697
+     - 6.086
+     - 3.720
+     - 7.697
+     - 7.697
    * - CMFB-controlled top units
      - MTCP, MTCM, MCMP
-     - 4.463
-     - 5.691
-     - 6.641
-     - 6.641
-     - 6.641
+     - 4.606
+     - 5.865
+     - 6.835
+     - 6.835
+     - 6.835
    * - Top fold sources
      - MTFP, MTFM, with MNCASS and MFSNS on the same gate line
-     - 0.960
-     - 0.907
-     - 0.897
-     - 0.960
-     - 0.960
+     - 0.877
+     - 0.829
+     - 0.819
+     - 0.877
+     - 0.877
    * - Bottom fold sinks
      - MBFP, MBFM, with MPCASS and MFSPS on the same gate line
+     - 0.850
      - 0.813
-     - 0.779
-     - 0.785
-     - 0.813
-     - 0.813
+     - 0.820
+     - 0.850
+     - 0.850
    * - P cascodes and their gate
      - MPCP, MPCM, MPCAS, MPCR
-     - 0.031
-     - 0.056
-     - 0.087
-     - 0.087
-     - 0.087
+     - 0.032
+     - 0.059
+     - 0.091
+     - 0.091
+     - 0.091
    * - N cascodes and their gate
      - MNCP, MNCM, MNCAS, MNCR
-     - 0.072
-     - 0.045
-     - 0.021
-     - 0.072
-     - 0.072
+     - 0.079
+     - 0.049
+     - 0.023
+     - 0.079
+     - 0.079
    * - Floating current sources
      - MFPP, MFPM, MFNP, MFNM and their gate diodes
      - 0.001
@@ -116,26 +116,26 @@ error.
      - 0.002
      - 0.002
    * - Summing circuit, whole cell
-     - 34 devices
-     - 10.895
-     - 10.228
-     - 9.127
-     - 11.651
-     - 11.651
+     - 64 devices
+     - 8.480
+     - 8.097
+     - 7.723
+     - 9.122
+     - 9.122
    * - N input pair
      - 8 extracted devices on inp and inm
      - 0.000
-     - 0.845
-     - 1.798
-     - 1.798
-     - 1.798
+     - 0.723
+     - 1.539
+     - 1.539
+     - 1.539
    * - P input pair
      - 8 extracted devices on inp and inm
-     - 1.721
-     - 0.852
+     - 1.313
+     - 0.651
      - 0.000
-     - 1.721
-     - 1.721
+     - 1.313
+     - 1.313
    * - Tails, replicas, zener and clamp
      - 65 extracted devices and the core's capacitor
      - 0.000
@@ -145,27 +145,27 @@ error.
      - 0.000
    * - Input core, whole cell
      - 82 extracted devices
-     - 1.721
-     - 1.288
-     - 1.798
-     - 2.271
-     - 2.271
+     - 1.313
+     - 0.898
+     - 1.539
+     - 1.866
+     - 1.866
    * - Output stages
      - output_stage, both sides, 18 devices
-     - 0.003
      - 0.002
-     - 0.005
-     - 0.005
-     - 0.005
+     - 0.002
+     - 0.004
+     - 0.004
+     - 0.004
    * - CMFB
-     - cmfb cell, 49 devices
+     - cmfb cell, 57 devices
      - 0.000
      - 0.000
      - 0.000
      - 0.000
      - 0.000
    * - Bias, level shifters, enable buffers
-     - 76 devices
+     - 77 devices
      - 0.000
      - 0.000
      - 0.000
@@ -177,18 +177,18 @@ error.
      - 0.000
      - 0.001
      - 0.001
-     - 20.328
+     - 15.809
    * - Every device together
-     - 263 devices
-     - 11.183
-     - 10.846
-     - 10.130
-     - 12.223
-     - 29.077
+     - 302 devices
+     - 8.620
+     - 8.054
+     - 7.536
+     - 9.267
+     - 20.813
 
-The cells' shifts from the muted run add up to the total shift within 0.19 to 0.36 mV rms at each
-common mode, so the table gives each group's share as well as their order. The row's own figure is the same 12.2 mV (``signoff sim
-signoff/wisgm.toml offset --corner tt``, extracted core).
+The cells' shifts from the muted run add up to the total shift within 0.12 to 0.39 mV rms at each
+common mode, so the table gives each group's share as well as their order. The row's own figure in
+the sign-off run is the same 9.27 mV (``signoff run signoff/wisgm.toml``, extracted core).
 
 What the table shows
 --------------------
@@ -201,15 +201,15 @@ What the table shows
   the transfer (the bottom units near ground, the top units near VDD).
 - The fixed fold sources at L = 5 um add under 1 mV each, and the cascodes, the floating sources
   and the output stages less than 0.1 mV.
-- The input core adds 1.7 to 1.8 mV where one pair works alone and 1.3 mV in the middle. Its tails,
+- The input core adds 1.3 to 1.5 mV where one pair works alone and 0.9 mV in the middle. Its tails,
   replicas and zener act in common mode and add nothing measurable.
 - The CMFB's own mismatch, including that of its fast pair, moves only the output common mode.
 
 Why 3 mV is out of reach
 ------------------------
 
-Without the CMFB-controlled units the rest would give about 2.6 mV, so the row needs those units
-below about 1.5 mV together, seven times less than today.
+Without the CMFB-controlled units the rest would give about 2.2 mV, so the row needs those units
+below about 2 mV together, about five times less than their 7.7 and 6.8 mV today.
 
 - CMFB-controlled units. Their current follows the input stage's tail, since they must carry one
   pair current a side, so a larger tail does not help. In strong inversion their current error
@@ -218,20 +218,20 @@ below about 1.5 mV together, seven times less than today.
   0.41 to 0.45 V from the rails and a larger drop takes the cascodes' headroom under the output
   gates, where the DC gain at ff_hot is near its 66 dB. At the same overdrive the gate area grows
   as L squared, and it loads the CMFB's mirror gates cmp and cmn, whose diodes run at a third of
-  the units' current. Seven times less would take L near 7 um and about 50 times the gate area,
+  the units' current. Five times less would take L near 5 um and about 25 times the gate area,
   while the trials below lost 4 to 20 degrees of common-mode loop margin for 1.9 to 2.7 mV, in a
-  loop that already misses its 45 degrees at ff_cold. Units split onto a slow path at L = 4 um
+  loop that then kept 43.8 degrees at ff_cold and now keeps 49.3. Units split onto a slow path at L = 4 um
   railed the outputs at wake-up (see the design failures).
-- Input pairs. Their 2.3 mV is set by their gate area, and larger pairs cost the gain-one phase
+- Input pairs. Their 1.9 mV is set by their gate area, and larger pairs cost the gain-one phase
   margin (next section). A larger tail current at the same area would raise their gm only as the
   square root of the current, against the 21 uA left under the project's 1.40 mA supply-current row
   at tt, and would move the unity-gain frequency that the Miller capacitors set.
 - Fold sources. They are already under 1 mV each and would gain little from L beyond 5 um, which
   adds charge to the nb and pb lines that the start-up row times.
 
-The units were sized for matching one side at a time (``signoff sim signoff/wisgm.toml offset
---corner tt`` with 30 samples and ``signoff sim signoff/wisgm.toml cmloop --corner CORNER``,
-extracted core). W is the total width, and each diode was scaled with its units to keep
+The units were sized for matching one side at a time on the circuit with the CMFB's earlier
+20 kOhm fast pair (``signoff sim signoff/wisgm.toml offset --corner tt`` with 30 samples and
+``signoff sim signoff/wisgm.toml cmloop --corner CORNER``, extracted core). W is the total width, and each diode was scaled with its units to keep
 the ratio of three.
 
 .. list-table::
@@ -263,9 +263,11 @@ the ratio of three.
      - 23.5 deg
      - 27.9 deg
 
-Every trial misses the 45 degrees of the CMFB phase margin row at tt, which the present units meet,
-so the units stay at L = 1 um. Should the common-mode loop gain margin, the bottom units at the
-same W and a longer L buy the most offset for each degree.
+Every trial missed the 45 degrees of the CMFB phase margin row at tt, which the units at L = 1 um
+met, so the units stay there. The 22 kOhm fast pair later raised the margin at ff_cold to
+49.3 degrees. The mildest trial cost 4.7 degrees there, which would leave about 44.6, so it was not
+repeated. The bottom units at the same W and a longer L buy the most offset for each degree of
+margin.
 
 Input pair sizing
 -----------------
