@@ -93,12 +93,13 @@ def run_crossing(name, corner, at, benches, cores):
     return name, corner, at, parse_output(result.stdout + result.stderr, benches)
 
 
-def write_record(results, benches):
+def write_record(results, benches, revision):
     lines = [
         "# Crossings",
         "",
         "Written by `tools/crossings.py` (`make crossings`) from `signoff sim runs/crossings.toml`, each",
-        f"bench once at each crossing, on the schematic netlists, on {datetime.date.today().isoformat()}.",
+        "bench once at each crossing, with the input core from its extraction and every other block",
+        f"schematic, on {datetime.date.today().isoformat()} at commit {revision}.",
         "A row missed here, or a bench that failed, is either a project row at its crossing or a line",
         "in `signoff/pending`.",
         "",
@@ -124,11 +125,13 @@ def main():
     parser.add_argument("--parallel", type=int, default=2, help="crossings run at once")
     parser.add_argument("--cores", type=int, default=2, help="cores for each crossing")
     arguments = parser.parse_args()
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True).stdout.strip() or "unknown"
     with ThreadPoolExecutor(arguments.parallel) as pool:
         jobs = [pool.submit(run_crossing, *crossing, arguments.benches, arguments.cores)
                 for crossing in CROSSINGS]
         results = [job.result() for job in jobs]
-    write_record(results, arguments.benches)
+    write_record(results, arguments.benches, revision)
     failed = sum(len(errors) for _, _, _, (_, errors, _) in results)
     missed = sum(verdict == "missed" for _, _, _, (_, _, rows) in results for verdict, _, _ in rows.values())
     print(f"crossings: {failed} bench failures, {missed} rows missed; record in {RECORD.relative_to(ROOT)}")

@@ -98,8 +98,9 @@ def write_record(results, revision):
     lines = [
         "# Review runs",
         "",
-        "Written by `tools/review_runs.py` (`make review-runs`) from `signoff sim benches/runs.toml`, on the",
-        f"schematic netlists, on {datetime.date.today().isoformat()} at commit {revision}. Each run's command",
+        "Written by `tools/review_runs.py` (`make review-runs`) from `signoff sim benches/runs.toml`, with",
+        "the input core from its extraction and every other block schematic, on",
+        f"{datetime.date.today().isoformat()} at commit {revision}. Each run's command",
         "is given with its figures.",
         "",
     ]

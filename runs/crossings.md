@@ -1,7 +1,8 @@
 # Crossings
 
 Written by `tools/crossings.py` (`make crossings`) from `signoff sim runs/crossings.toml`, each
-bench once at each crossing, on the schematic netlists, on 2026-12-25.
+bench once at each crossing, with the input core from its extraction and every other block
+schematic, on 2026-12-25 at commit 6eee091.
 A row missed here, or a bench that failed, is either a project row at its crossing or a line
 in `signoff/pending`.
 
