@@ -244,6 +244,10 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - Six runs of the first review and the crossings of the specification's ranges were not run.
      - Medium
      - Each run built as a bench or a make target, and the crossings run by ``make crossings``.
+       The crossings found one failure: at ss_hot with res and cap low the release of the outputs
+       kicked the bias lines and tripped bias_ok, so ready never rose. Gate capacitors on nb and pb
+       mend it (``xschem/bias.sch``), and every bench meets its rows at every crossing (commit
+       6eee091).
      - ``runs/crossings.md``, ``runs/review_runs.md`` and the benches named in the rows of DR1,
        DR3, DR7, DR8 and DR9.
    * - R8
