@@ -41,7 +41,7 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - At ss_cold the headroom line pushed the pairs toward weak inversion, and the N pair's body
        effect raised gm at the N end.
      - High
-     - Zener voltage budgeted against VDD less the zener's drop, pairs at L = 2 um for strong
+     - Zener voltage budgeted against VDD less the zener's drop, pairs at L = 4 um for strong
        inversion at ss_cold, pairs and replicas tied to their own tails in isolated wells.
      - ``gm`` at every corner, and ``zener_margin`` (zener current, pair overdrive and tail margin
        at each 50 mV step, closed loop) at every corner, recorded in ``runs/review_runs.md``. The
