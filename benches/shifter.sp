@@ -6,7 +6,8 @@ level shifter, both edges through a kit buffer
 * SUPPLIES AND DRIVE
 vvdd vdd 0 {vdd}
 vvccd vccd 0 {vccd}
-va a 0 pulse(0 {vccd} 20n 200p 200p 40n 100n)
+* Each state is held 2 us, so the current read at its end is static.
+va a 0 pulse(0 {vccd} 20n 200p 200p 2u 4u)
 xbuf a 0 0 vccd vccd in sky130_fd_sc_hd__buf_2
 
 xshift vccd vdd 0 in out outb level_shifter
@@ -20,15 +21,15 @@ xgate_p vdd outb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.
 .control
 set num_threads=1
 save vccd vdd in out outb i(vvdd)
-tran 10p 100n
+tran 10p 4u 0 1n
 let in_half = mean(v(vccd)) / 2
 let out_half = mean(v(vdd)) / 2
 meas tran rise_s trig v(in) val=$&in_half rise=1 targ v(out) val=$&out_half rise=1
 meas tran fall_s trig v(in) val=$&in_half fall=1 targ v(out) val=$&out_half fall=1
 meas tran outb_fall trig v(in) val=$&in_half rise=1 targ v(outb) val=$&out_half fall=1
 meas tran outb_rise trig v(in) val=$&in_half fall=1 targ v(outb) val=$&out_half rise=1
-meas tran idd_high avg i(vvdd) from=50n to=59n
-meas tran idd_low avg i(vvdd) from=90n to=99n
+meas tran idd_high avg i(vvdd) from=1.9u to=2u
+meas tran idd_low avg i(vvdd) from=3.9u to=4u
 * outb must flip too: its measures enter the check so that a failure prints nothing
 let slowest_b = outb_fall
 if outb_rise > slowest_b

@@ -270,11 +270,13 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - A vdd-side pull-up gated by the vccd-side input and a keeper on the true output hold every
        shifter disabled while vccd is absent, and a capacitor from the complement output to vdd
        sets the latch disabled on a fast vdd ramp (``xschem/level_shifter.sch``). A disabled
-       shifter draws no current. An enabled one passes 110 to 165 nA through the pull-up at
-       vdd 3.6 V (the shifter deck held enabled for 3 us at ff_hot and ss_cold), because a
-       vccd-level gate cannot turn a PMOS on vdd fully off.
+       shifter draws leakage only. An enabled one passes 108 to 165 nA through the pull-up at
+       vdd 3.6 V, because a vccd-level gate cannot turn a PMOS on vdd fully off. The pull-up stays,
+       because it also returns an enable to its disabled state when vccd falls while it is high,
+       and the project row ``shifter_static_current`` is pending (see the design failures).
      - ``supply_order`` at every corner (project rows ``vccd_absent_current`` and
-       ``vccd_absent_enables``, the enables held low until the sequencer raises them).
+       ``vccd_absent_enables``, the enables held low until the sequencer raises them) and
+       ``shifter`` at vdd 3.6 V at every corner (project row ``shifter_static_current``).
 
 Review of the summing change
 ----------------------------

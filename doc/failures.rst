@@ -322,3 +322,25 @@ bias_ok tripped by the release of the outputs, slow and hot with res and cap low
   Capacitors of about 2.4 pF (80/10 thick-oxide gates, ``xschem/bias.sch``) hold bias_ok through
   the release at that crossing, with bias_startup at 124 ns at ss_cold (``signoff sim
   signoff/wisgm.toml startup --corner ss_cold``, schematic bias).
+
+Enabled level shifters draw current through the pull-off
+  Both devices of the pull-off (W 0.42, L 20, in series from vdd to outb) have their gates on the
+  vccd-side input. An enabled input sits at vccd, which leaves 1.65 to 2.0 V of gate drive on a
+  PMOS whose source is on vdd, so every enabled shifter passes 108 nA at ff_hot and 165 nA at
+  ss_cold from vdd at 3.6 V through the pull-off into M3 (``signoff sim signoff/wisgm.toml shifter
+  --corner CORNER --at vdd=3.6``, each state held 2 us, schematic shifter).
+
+  Two changes were tried. With the upper device's gate moved to out, an enabled shifter turned the
+  pull-off fully off (0.72 nA at ff_hot). With the pull-off removed, M5, the keeper M8 and the
+  start-up capacitor still held every enable below 0.013% of vdd with vccd absent on 0.5 us and
+  20 us vdd ramps at every corner, and one shifter drew 0.67 nA enabled at ff_hot. Both lose the
+  case where vccd falls while an enable is high. In a copy of the shifter deck at ff_hot with vdd
+  3.6 V and vccd ramped to 0 over 1 us with the input high, out stayed at 3.6 V, and a bias enable
+  left high that way runs the amplifier with no sequencer to stop it. The pull-off returns out to
+  0 V there, so it stays, and the project row ``shifter_static_current`` (5 nA) stays open until
+  a vdd-side detector of vccd with no static current is designed.
+
+Shifter current read while the latch settled
+  The shifter bench first read its supply current 30 to 39 ns after each edge, while the
+  pull-off's long devices and the start-up capacitor were still charging. The bench now holds each
+  state for 2 us and reads the last 100 ns of each.
