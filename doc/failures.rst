@@ -344,3 +344,39 @@ Shifter current read while the latch settled
   The shifter bench first read its supply current 30 to 39 ns after each edge, while the
   pull-off's long devices and the start-up capacitor were still charging. The bench now holds each
   state for 2 us and reads the last 100 ns of each.
+
+CMFB fast pair's M-side tail in triode at the top of the input range
+  Across input common mode the fast pair carries the N-to-P current transfer, so at VDD the sense
+  side needs 66 of the 90 uA of its two tails at ff_hot. The excess over its own tail flows
+  through the 22 kOhm degeneration and pulls tail_m 0.46 V below tail_p, which puts MTAILM 122 mV
+  into triode at ff_hot with 3.0 V (``make headroom``, schematic). The sense side's tail was given
+  16.3 of the 24 um, the IB mirror 30 um in place of 10 (MREF then kept only 53 mV at 0 V) and
+  the DDA's second-stage PMOS and its loads 28 um in place of 14 (MDG kept 69 mV). MTAILM then kept
+  105 mV or more and every row was met, but the offset sigma rose from 9.27 to 11.49 mV
+  (``signoff run signoff/wisgm.toml``, extracted core), and the change was taken out. The tail
+  stays listed in ``doc/headroom.rst``; the common-mode rows hold there (``branch`` and
+  ``cmloop`` at ff_hot with 3.0 V).
+
+Bias sinks of the class-AB control and the floating source near saturation at ss_cold
+  Each sink hangs under two stacked PMOS diodes from vdd, and the upper diode sits with its source
+  about 1 V below its well. Its body effect adds to the stack's drop, so at ss_cold the class-AB
+  control's sink (xmdps) keeps 56 mV and the floating source's sink (xmfsps) 20 mV above
+  saturation. With the upper diodes (MDP2, MFSP2) and the devices they face in the translinear
+  loops (MABP, MFPP, MFPM) in their own wells tied to their sources, both sinks kept more than
+  300 mV. MABP's body effect had propped up the output PMOS's minimum current at the top of the
+  input range, though, and without it that current fell from 175 to 98 uA at ff_hot with 3.0 V.
+  The P cascodes then kept only 13 mV at ff_hot with 3.6 V and the DC gain at ff_hot fell to
+  66.25 dB. MABP at 52 um with MDP2 at 16 um restored the minimum current to 153 uA but took the
+  DC gain at ff_hot to 65.9 dB and THD at ss_cold from -74.9 to -65.4 dBc (``ol``, ``thd``,
+  extracted core). The wells were taken out and both sinks stay listed in ``doc/headroom.rst``.
+
+P cascodes short of the 100 mV margin at ff_hot, top of the input range
+  At input common modes VDD-0.2 and VDD the output PMOS carries only its minimum current, so its
+  gate sits about 0.9 V below vdd at ff_hot. That span must hold the top fold sources, whose
+  saturation voltage doubles from ss_cold to ff_hot, and the cascode, whose gate follows a triode
+  device whose drop grows 2.1 times over the same corners. The cascodes keep 48 mV at ff_hot with
+  3.6 V (``make headroom``, schematic). A gate diode (MPCAS) at 60 um in place of 40 moved the fold
+  node by less than 10 mV. Cascodes at 960 um with the gate diode at 80 um gave them 79 mV but took
+  the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)
+  broke DC gain and THD. A cascode gate bias whose drop is the fold source's saturation voltage
+  plus a fixed step, rather than a multiple of it, would be needed.
