@@ -382,7 +382,7 @@ P cascodes short of the 100 mV margin at ff_hot, top of the input range
   At input common modes VDD-0.2 and VDD the output PMOS carries only its minimum current, so its
   gate sits about 0.9 V below vdd at ff_hot. That span must hold the top fold sources, whose
   saturation voltage doubles from ss_cold to ff_hot, and the cascode, whose gate follows a triode
-  device whose drop grows 2.1 times over the same corners. The cascodes keep 48 mV at ff_hot with
+  device whose drop grows 2.1 times over the same corners. The cascodes keep 41 mV at ff_hot with
   3.6 V (``make headroom``, schematic). A gate diode (MPCAS) at 60 um in place of 40 moved the fold
   node by less than 10 mV. Cascodes at 960 um with the gate diode at 80 um, tried with the own wells
   above, gave them 79 mV but took the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)

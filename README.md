@@ -20,54 +20,69 @@ constant-gm rail-to-rail input stage with gm-control by an electronic zener diod
  inm ---+    (pairs, tails,   (folded     (class AB, Miller)  |                |
               zener)           cascode,                        |                |
                                floating    <-- cmfb <----------+ (res_high_po sense,
-                               source)         ^ vocm              error amplifier)
+                               source)         ^ vocm              DDA, fast pair)
 ```
 
 ## Results
 
-Every figure below is from the schematic netlists in ngspice, in the sign-off run recorded in
-`runs/signoff.md` (run name `ci-2026-12-25`, `signoff run signoff/wisgm.toml` in CI). Nothing
-is from a model or an extracted layout yet. The tt column is the typical corner; the worst column
-is the worst over the row's own corners (every corner unless the row names fewer). Rows that are
-not met are listed with their reasons in `signoff/pending`. A blank tt cell marks a row that the
-specification or the design review states at another corner only.
+The table is from the sign-off run `ci-2026-12-25c` (`bash .ci/run` in a fresh clone of commit
+57664f6 with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`. Every row
+of `signoff/wisgm.toml` is simulated in ngspice with the input core (both pairs, their tails and
+the electronic zener) from its Magic extraction, and with every other block from its schematic
+netlist with estimated wire loads. The bias and level-shifter rows use benches that hold no input
+core, so they come from the schematic alone. The core's own configuration, `signoff/core.toml`,
+adds DRC, LVS, the gm row on the extracted core and the core's two planted faults. No figure here
+comes from a model yet. The tt column is the typical corner; the worst column is the worst over
+the row's own corners and supplies. A blank tt cell marks a row stated at another corner only.
 
-| Row | Limit | tt | Worst, corner | Status |
-|---|---|---|---|---|
-| function_tt, gain error after wake-up | at most 1% | 0.074% | tt only | met |
-| function, gain error after wake-up | at most 1% | 0.074% | 2.73%, ff_hot | open |
-| settle, enable to 0.5% | at most 500 ns | 403 ns | 419 ns, ss_hot | met |
-| gm_ratio, input stage | at most 1.2 | 1.140 | 1.155, ss_cold | met |
-| ugf, lowest over common mode | at least 40 MHz | 53.3 MHz | 38.7 MHz, ss_hot | open |
-| ugf_spread, max/min over common mode | at most 1.2 | 1.161 | 1.239, ff_hot | open |
-| phase_margin, gain-one loop | at least 55 deg | 74.1 deg | 67.9 deg, ff_hot | met |
-| dc_gain, 0.2 V to VDD-0.2 V | at least 66 dB | 68.3 dB | 36.5 dB, ff_hot | open |
-| pd_current, powered down | at most 1 uA | | 0.0027 uA, ff_hot only | met |
-| supply_current, enabled | at most 1.5 mA | 1.463 mA | tt only | met |
-| cmfb_phase_margin | at least 45 deg | 49.3 deg | 45.9 deg, ff_cold | met |
-| zener_phase_margin | at least 45 deg | 69.1 deg | 68.7 deg, ff_hot | met |
-| bias_startup | at most 150 ns | 61 ns | 84 ns, ss_cold | met |
-| thd, 1.2 Vpp at 1 MHz (stretch) | at most -60 dBc | -85.4 dBc | -71.9 dBc, ss_cold | met |
-| offset_sigma, 30 samples (stretch) | at most 3 mV | 20.4 mV | tt only | open |
-| model_agreement | at most 15% | | | not built |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | | | not built |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0 violations, slack 0 ns or more | | | not built |
-| ready_margin (project) | at least 0 ns | 68 ns | 52 ns, ss_hot | met |
-| shifter_high_vdd, vccd 1.60 V, vdd 3.6 V (project) | at most 5 ns | | 1.71 ns, ss_cold only | met |
-| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 48.6 ns, ss_hot | open |
-| bias_ok_supply, vdd at bias_ok (project) | at least 2.5 V | 2.62 V | 2.57 V, ff_cold | met |
-| bias_ok_rises (project) | at least 1.44 V | 1.80 V | 1.60 V, ss_cold | met |
-| hold_output_current, out_en low (project) | at most 1 uA | 3.4e-5 uA | 0.0023 uA, ff_hot | met |
-| hold_output_impedance, out_en low (project) | at least 100 kOhm | 7.5e7 kOhm | 1.6e6 kOhm, ff_hot | met |
+| Row | Limit | tt | Worst, where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt, gain error after wake-up | at most 1% | 0.031% | 0.031%, tt | extracted core | met |
+| function, gain error after wake-up | at most 1% | 0.031% | 0.086%, ff_hot | extracted core | met |
+| settle, enable to 0.5% | at most 500 ns | 398 ns | 421 ns, ss_hot | extracted core | met |
+| gm_ratio, input stage | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
+| ugf, lowest over common mode | at least 40 MHz | 56.7 MHz | 41.7 MHz, ss_hot | extracted core | met |
+| ugf_spread, max/min over common mode | at most 1.2 | 1.092 | 1.148, ss_hot | extracted core | met |
+| phase_margin, gain-one loop | at least 55 deg | 68.5 deg | 64.9 deg, ff_cold | extracted core | met |
+| dc_gain, 0.2 V to VDD-0.2 V | at least 66 dB | 74.8 dB | 66.7 dB, ff_hot | extracted core | met |
+| pd_current, powered down | at most 1 uA |  | 0.0036 uA, ff_hot | extracted core | met |
+| supply_current, enabled | at most 1.5 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
+| cmfb_phase_margin | at least 45 deg | 53.3 deg | 49.5 deg, ff_cold | extracted core | met |
+| zener_phase_margin | at least 45 deg | 71.5 deg | 69.4 deg, ff_hot | extracted core | met |
+| bias_startup | at most 150 ns | 95 ns | 124 ns, ss_cold | schematic | met |
+| thd, 1.2 Vpp at 1 MHz (stretch) | at most -60 dBc | -86.8 dBc | -69.1 dBc, ss_cold | extracted core | met |
+| offset_sigma, 30 samples (stretch) | at most 3 mV | 11.46 mV | 11.46 mV, tt, 30 samples | extracted core | open (stretch) |
+| ready_margin (project) | at least 0 ns | 73 ns | 50 ns, ss_hot | extracted core | met |
+| shifter_high_vdd, vccd 1.60 V, vdd 3.6 V (project) | at most 5 ns |  | 2.98 ns, ss_cold vdd=3.6 | schematic | met |
+| shifter_static_current, vdd 3.6 V (project) | at most 5 nA | 123 nA | 165 nA, ss_cold vdd=3.6 | schematic | open |
+| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 0 ns, tt | extracted core | met |
+| hold_output_current, out_en low (project) | at most 1 uA | 0.0000 uA | 0.0025 uA, ff_hot | extracted core | met |
+| hold_output_impedance, out_en low (project) | at least 100 kOhm | 6.6e+07 kOhm | 1.8e+06 kOhm, ff_hot | extracted core | met |
+| bias_ok_supply, vdd at bias_ok (project) | at least 2.5 V | 2.62 V | 2.57 V, ff_cold | schematic | met |
+| bias_ok_rises (project) | at least 1.44 V | 1.80 V | 1.60 V, ss_cold | schematic | met |
+| vccd_absent_enables (project) | at most 10% of vdd | 0.009% | 0.014%, ss_cold | extracted core | met |
+| vccd_absent_current (project) | at most 1 uA | 0.015 uA | 0.037 uA, ff_hot | extracted core | met |
+| supply_current_target (project) | at most 1.40 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
+| branch_ratio (project) | at most 1.5 | 1.368 | 1.443, ss_hot | extracted core | met |
+| output_cm_error, Vicm 0 V to VDD (project) | at most 25 mV | 0.45 mV | 1.78 mV, ss_cold | extracted core | met |
+| output_cm_error_low_supply, ff_hot 3.0 V (project) | at most 25 mV |  | 0.72 mV, ff_hot vdd=3.0 | extracted core | met |
+| output_cm_error_swing, full swing 1 MHz (project) | at most 25 mV | 4.4 mV | 9.0 mV, ff_hot | extracted core | met |
+| wake_rail_settle, source CM 0 V and VDD (project) | at most 500 ns | 356 ns | 422 ns, ss_hot source 1 | extracted core | met |
+| wake_rail_ready_margin (project) | at least 0 ns | 115 ns | 49 ns, ss_hot source 1 | extracted core | met |
+| supply_ramp_ready, 100 ns and 10 us ramps (project) | at most 0 ns |  | 0 ns, ss_cold 100 ns ramp | extracted core | met |
+| core_gm_ratio, signoff/core.toml | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
+| model_agreement | | | | | not built |
+| sequencer_bench | | | | | not built |
+| sequencer_reset | | | | | not built |
+| flow_routing | | | | | not built |
+| flow_setup_slack | | | | | not built |
+| flow_hold_slack | | | | | not built |
 
-Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The present run ends in
-SIGNOFF OPEN: function_tt is met, and every row not met is open in `signoff/pending`.
-
-Since that run the sequencer waits longer for ready after a late bias_ok, and ramp_ready reads 0 ns
-at ss_hot and ff_hot (`signoff sim signoff/wisgm.toml ramp --corner ss_hot`, and `--corner ff_hot`).
-The project rows wake_rail_settle, wake_rail_ready_margin and supply_ramp_ready were added with
-their benches. Their figures, with the steps, zener-margin and common-mode-step benches at every
-corner, are in `runs/review_runs.md` (`make review-runs`).
+Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The core's configuration
+ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row that is built is met at
+every corner except the project row shifter_static_current, and every open row, with the parts
+not built yet (model, sequencer bench and flow), is listed with its figure and reason in
+`signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -75,10 +90,10 @@ corner, are in `runs/review_runs.md` (`make review-runs`).
 |---|---|---|
 | bias | `xschem/bias.sch` | Constant-gm reference with a res_high_po resistor, start-up, power-down, gate lines nb and pb, and bias_ok |
 | level_shifter | `xschem/level_shifter.sch` | vccd to vdd enable shifter with a cross-coupled load, three instances |
-| input_stage | `xschem/input_stage.sch` | N and P pairs, their tails, the electronic zener and its clamp |
-| summing | `xschem/summing.sch` | Folded-cascode summing circuit, floating current source, CMFB-controlled fold sources |
+| input_stage | `xschem/input_stage.sch`, drawn by `layout/input_core.tcl` | N and P pairs, their tails, the electronic zener and its clamp; common-centroid layout in Magic |
+| summing | `xschem/summing.sch` | Folded-cascode summing circuit, floating current source, CMFB-controlled fold units, cascode gate boost at release |
 | output_stage | `xschem/output_stage.sch` | Class-AB output pair, floating class-AB control, Miller capacitors, out_en pull-offs |
-| cmfb | `xschem/cmfb.sch` | res_high_po common-mode sense and the error amplifier driving the fold sources |
+| cmfb | `xschem/cmfb.sch` | res_high_po sense and attenuators, a two-stage differential-difference amplifier against vocm, and a degenerated pair driving the CMFB-controlled fold units |
 | wisgm | `spice/wisgm.spice` | Top level, hand-written SPICE |
 | wake_sequencer | `rtl/wake_sequencer.sv` | Releases bias, then CMFB, then the outputs, and raises ready |
 
@@ -103,25 +118,37 @@ settles more slowly.
 
 ## Set-up and use
 
-The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog and `signoff`,
-the sign-off command installed on these machines. The project does not build or change `signoff`.
-Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item is listed in `signoff/pending`.
+The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Magic, Netgen,
+KLayout and `signoff`, the sign-off command installed on these machines. The project does not build
+or change `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine:
 
 ```
-make wake        # main job: netlists, then the whole circuit waking and buffering at tt
+make wake        # main job: netlists and the drawn core, then the whole circuit waking and buffering at tt
 bash .ci/run     # installs make, patch and pytest, then runs the test command, make test
 ```
 
-`make test` runs the tests of the measurement code and then `signoff run signoff/wisgm.toml`.
-`make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner. `make review-runs` runs the
-design review's own runs at their corners and writes `runs/review_runs.md`.
+`make test` runs the tests of the measurement code, then `signoff run signoff/core.toml` and
+`signoff run signoff/wisgm.toml`. `make sim BENCH=gm CORNER=ss_cold` runs one bench at one corner.
+The xschem sources of summing, output_stage and cmfb are typed out by `xschem/leaf_cells.py` from
+its device lists. Outside CI:
+
+| Target | Record |
+|---|---|
+| `make crossings` | `runs/crossings.md`, each block's shortest bench at the crossings of the ranges |
+| `make review-runs` | `runs/review_runs.md`, the design review's own runs at their corners |
+| `make headroom` | `doc/headroom.rst`, vds minus vdsat of every signal-path device |
+| `make offset-contributions` | contribution of each matched group to the offset, for `doc/offset.rst` |
+| `make layout-image` | `doc/input_stage.png`, the drawn core |
 
 ## Documents
 
 - `doc/design_review.rst`: the plan's review findings and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
-- `runs/`: the recorded sign-off run, CI time, crossings and the review's runs
+- `doc/input_core.rst`: the drawn core, its floorplan and its sign-off
+- `doc/headroom.rst`: operating-point table at the worst corners
+- `doc/offset.rst`: offset contributions and why 3 mV is out of reach
+- `runs/`: the recorded sign-off run, CI time, crossings, the review's runs and the wake under mismatch
