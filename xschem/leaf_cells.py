@@ -274,9 +274,9 @@ CMFB["groups"] = [
         nfet("MDSRM", "drm", "cmfb_en", "dtrm", "vss", 4, 0.5, 1),
     ]),
     ("DDA LOAD AND SECOND STAGE", "", [
-        pfet("MDLY", "dy", "dy", "vdd", "vdd", 28, 8, 4, "sets dy near vocm"),
-        pfet("MDLX", "dx1", "dy", "vdd", "vdd", 28, 8, 4),
-        pfet("MDG", "dx", "dx1", "vdd", "vdd", 28, 8, 4, "equal to the load, so no systematic offset"),
+        pfet("MDLY", "dy", "dy", "vdd", "vdd", 14, 8, 2, "sets dy near vocm"),
+        pfet("MDLX", "dx1", "dy", "vdd", "vdd", 14, 8, 2),
+        pfet("MDG", "dx", "dx1", "vdd", "vdd", 14, 8, 2, "equal to the load, so no systematic offset"),
         nfet("MDGT", "dgt", "nb", "vss", "vss", 4, 2, 1, "two tail units"),
         nfet("MDGS", "dx", "cmfb_en", "dgt", "vss", 4, 0.5, 1),
         cap("CS", "dx", "dx1", 18, 18, "slow path well below the fast pair"),
@@ -293,15 +293,15 @@ CMFB["groups"] = [
     ("FAST PAIR", "", [
         nfet("MSENSE", "cmp", "sense", "tail_p", "tail_p", 60, 1, 6, "wide, so the tails stay saturated when fully steered"),
         nfet("MREF", "mirror", "dx", "tail_m", "tail_m", 60, 1, 6),
-        nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 16.3, 2, 3, "larger share on the sense side, see note"),
-        nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 7.7, 2, 3),
+        nfet("MTAILP", "tail_src_p", "nb", "vss", "vss", 12, 2, 3),
+        nfet("MTAILM", "tail_src_m", "nb", "vss", "vss", 12, 2, 3),
         res("RDEG", "tail_m", "tail_p", "vss", 0.69, 48, "22 kOhm sets the loop gm, not the pair current"),
         nfet("MTSWP", "tail_p", "cmfb_en", "tail_src_p", "vss", 16, 0.5, 1, "wide, so the tail sources keep their headroom"),
         nfet("MTSWM", "tail_m", "cmfb_en", "tail_src_m", "vss", 16, 0.5, 1),
     ]),
     ("IB MIRROR", "", [
-        pfet("MDIODE", "mirror", "mirror", "vdd", "vdd", 30, 1, 3, "wide, for MREF headroom at its largest current"),
-        pfet("MIB", "cmn", "mirror", "vdd", "vdd", 30, 1, 3),
+        pfet("MDIODE", "mirror", "mirror", "vdd", "vdd", 10, 1, 1),
+        pfet("MIB", "cmn", "mirror", "vdd", "vdd", 10, 1, 1),
         pfet("MMOFF", "mirror", "cmfb_en", "vdd", "vdd", 1, 0.5, 1),
     ]),
 ]
