@@ -347,23 +347,26 @@ Shifter current read while the latch settled
 
 CMFB fast pair's M-side tail in triode at the top of the input range
   Across input common mode the fast pair carries the N-to-P current transfer, so at VDD the sense
-  side needs 66 of the 90 uA of its two tails at ff_hot. The excess over its own tail flowed
-  through the 22 kOhm degeneration and pulled tail_m 0.46 V below tail_p, which put MTAILM 122 mV
-  into triode at ff_hot with 3.0 V (``make headroom``, schematic). The sense side's tail now takes
+  side needs 66 of the 90 uA of its two tails at ff_hot. The excess over its own tail flows
+  through the 22 kOhm degeneration and pulls tail_m 0.46 V below tail_p, which puts MTAILM 122 mV
+  into triode at ff_hot with 3.0 V (``make headroom``, schematic). The sense side's tail was given
   16.3 of the 24 um. With the split at 14.7 and 9.3 um MREF kept only 53 mV at 0 V, because the IB
-  mirror's diode (10/1) dropped 1.45 V at 65 uA at ff_hot, so MDIODE and MIB are now 30 um. The
-  DDA's second-stage PMOS (MDG) then kept 69 mV at 0 V at ff_hot with 3.0 V, from its saturation
-  voltage at L = 8 um, so MDG and its loads (MDLY, MDLX) are now 28 um. MTAILM keeps 105 mV or
-  more, MREF and MDG 220 mV or more.
+  mirror's diode (10/1) dropped 1.45 V at 65 uA at ff_hot, so MDIODE and MIB went to 30 um. The
+  DDA's second-stage PMOS (MDG) then kept 69 mV at 0 V at ff_hot with 3.0 V, so MDG and its loads
+  (MDLY, MDLX) went to 28 um. MTAILM then kept 105 mV or more and every row of the sign-off was
+  met, but at the crossing of ss_cold with res and cap low the common-mode loop kept 42.1 degrees
+  against 46.2 before (``make crossings``). The split was taken out, and MTAILM stays listed in
+  ``doc/headroom.rst``. The common-mode rows hold where it leaves saturation (``branch`` and
+  ``cmloop`` at ff_hot with 3.0 V).
 
 Offset sigma moved by the mismatch draws, not by the circuit
-  The sign-off run after the CMFB tail split read an offset sigma of 11.49 mV against 9.27 mV
-  before, and the split was taken out. The run without it read 11.46 mV. Both runs held the gate
-  capacitors on nb and pb, which were added between the two figures. The kit draws every device's
-  mismatch in netlist order, so two more devices in the bias cell hand every later device other
-  draws, and the 30 samples are another set. A sigma from 30 samples is known to about 13%, and the
-  two sets differ by 24%, within what two sets of 30 can give. The split is back. A figure from a
-  mismatch run is now compared only with a run on the same device list.
+  The sign-off run with the CMFB tail split read an offset sigma of 11.49 mV against 9.27 mV
+  before it, and the split was first taken out for that. The run without it read 11.46 mV. Both
+  runs held the gate capacitors on nb and pb, which were added between the two figures. The kit
+  draws every device's mismatch in netlist order, so two more devices in the bias cell hand every
+  later device other draws, and the 30 samples are another set. A sigma from 30 samples is known
+  to about 13%, and the two sets differ by 24%, within what two sets of 30 can give. A figure from
+  a mismatch run is now compared only with a run on the same device list.
 
 Bias sinks of the class-AB control and the floating source near saturation at ss_cold
   Each sink hangs under two stacked PMOS diodes from vdd, and the upper diode sits with its source
@@ -382,7 +385,7 @@ P cascodes short of the 100 mV margin at ff_hot, top of the input range
   At input common modes VDD-0.2 and VDD the output PMOS carries only its minimum current, so its
   gate sits about 0.9 V below vdd at ff_hot. That span must hold the top fold sources, whose
   saturation voltage doubles from ss_cold to ff_hot, and the cascode, whose gate follows a triode
-  device whose drop grows 2.1 times over the same corners. The cascodes keep 41 mV at ff_hot with
+  device whose drop grows 2.1 times over the same corners. The cascodes keep 48 mV at ff_hot with
   3.6 V (``make headroom``, schematic). A gate diode (MPCAS) at 60 um in place of 40 moved the fold
   node by less than 10 mV. Cascodes at 960 um with the gate diode at 80 um, tried with the own wells
   above, gave them 79 mV but took the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)
