@@ -13,8 +13,9 @@ power-down with the sequencer running and buffers the 0.5 V differential input a
 
 Settling and the ready margin hold in every sample. The gain error exceeds 1% in 27 of the 30
 samples. It is the untrimmed input offset seen at the output: the gain-one loop has a noise gain of
-two, so the offset row's 9.27 mV sigma (the same seeds, `doc/offset.rst`) puts about 18.5 mV sigma
-on the 0.5 V output, 3.7%, and the bench reports its magnitude. The function row is judged at the
+two, so the offset row's 11.46 mV sigma (the same device list and seeds, in the sign-off run
+`ci-2026-12-25c`) puts about 23 mV sigma on the 0.5 V output, 4.6%. The bench reports the
+magnitude, whose mean is about 0.8 of that sigma, 3.7%, as measured. The function row is judged at the
 nominal circuit, where it reads 0.031%. Meeting 1% in every sample would take an offset near 1 mV
 sigma, below the specification's own 3 mV stretch row, so the gain error under mismatch follows the
 offset work and the offset trim that the specification leaves to later work.
