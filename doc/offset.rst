@@ -44,11 +44,12 @@ sample, and a run with every device muted must not move between seeds, or the ta
 A cell whose sigma exceeds 0.25 mV is split again by gate net and polarity.
 
 The table below is from the tool behind ``make offset-contributions``, run as ``python3
-tools/offset_contributions.py --out build/offset --jobs 3`` (bench ``offset`` of
-``signoff/wisgm.toml`` at tt, seeds 1 to 30) on the final circuit, with the CMFB's 22 kOhm fast
-pair, the DDA preset and the cascode gate boost. The input core is its extraction and every other
+tools/offset_contributions.py --out build/offset --jobs 6`` (bench ``offset`` of
+``signoff/wisgm.toml`` at tt, seeds 1 to 30) at commit ff45bab, on the final circuit with the
+CMFB's 22 kOhm fast pair, the DDA preset, the cascode gate boost and the gate capacitors on nb and
+pb. The input core is its extraction and every other
 block is its schematic with estimated wire loads. Its output is ``build/offset/contributions.md``
-and ``contributions.csv``, and the run took 16 minutes with three jobs.
+and ``contributions.csv``, and the run took 9 minutes with six jobs.
 
 Each figure is the input offset sigma in mV that the group causes alone. A sigma from 30 samples is
 known to about 13%. The worst-CM column is the sigma of each sample's worst common mode, as the row
@@ -68,46 +69,46 @@ error.
      - loop error
    * - CMFB-controlled bottom units
      - MBCP, MBCM, MCMN
-     - 7.697
-     - 6.086
-     - 3.720
-     - 7.697
-     - 7.697
+     - 8.152
+     - 6.446
+     - 3.942
+     - 8.152
+     - 8.152
    * - CMFB-controlled top units
      - MTCP, MTCM, MCMP
-     - 4.606
-     - 5.865
-     - 6.835
-     - 6.835
-     - 6.835
+     - 4.974
+     - 6.348
+     - 7.404
+     - 7.404
+     - 7.404
    * - Top fold sources
      - MTFP, MTFM, with MNCASS and MFSNS on the same gate line
-     - 0.877
-     - 0.829
-     - 0.819
-     - 0.877
-     - 0.877
+     - 0.756
+     - 0.715
+     - 0.707
+     - 0.756
+     - 0.756
    * - Bottom fold sinks
      - MBFP, MBFM, with MPCASS and MFSPS on the same gate line
-     - 0.850
-     - 0.813
-     - 0.820
-     - 0.850
-     - 0.850
+     - 0.827
+     - 0.792
+     - 0.799
+     - 0.827
+     - 0.827
    * - P cascodes and their gate
      - MPCP, MPCM, MPCAS, MPCR
-     - 0.032
-     - 0.059
-     - 0.091
-     - 0.091
-     - 0.091
+     - 0.030
+     - 0.055
+     - 0.085
+     - 0.085
+     - 0.085
    * - N cascodes and their gate
      - MNCP, MNCM, MNCAS, MNCR
-     - 0.079
-     - 0.049
-     - 0.023
-     - 0.079
-     - 0.079
+     - 0.082
+     - 0.052
+     - 0.024
+     - 0.082
+     - 0.082
    * - Floating current sources
      - MFPP, MFPM, MFNP, MFNM and their gate diodes
      - 0.001
@@ -117,25 +118,25 @@ error.
      - 0.002
    * - Summing circuit, whole cell
      - 64 devices
-     - 8.480
-     - 8.097
-     - 7.723
-     - 9.122
-     - 9.122
+     - 10.693
+     - 10.193
+     - 9.255
+     - 11.368
+     - 11.368
    * - N input pair
      - 8 extracted devices on inp and inm
      - 0.000
-     - 0.723
-     - 1.539
-     - 1.539
-     - 1.539
+     - 0.590
+     - 1.256
+     - 1.256
+     - 1.256
    * - P input pair
      - 8 extracted devices on inp and inm
-     - 1.313
-     - 0.651
+     - 1.504
+     - 0.745
      - 0.000
-     - 1.313
-     - 1.313
+     - 1.504
+     - 1.504
    * - Tails, replicas, zener and clamp
      - 65 extracted devices and the core's capacitor
      - 0.000
@@ -145,11 +146,11 @@ error.
      - 0.000
    * - Input core, whole cell
      - 82 extracted devices
-     - 1.313
-     - 0.898
-     - 1.539
-     - 1.866
-     - 1.866
+     - 1.504
+     - 0.980
+     - 1.256
+     - 1.810
+     - 1.810
    * - Output stages
      - output_stage, both sides, 18 devices
      - 0.002
@@ -165,7 +166,7 @@ error.
      - 0.000
      - 0.000
    * - Bias, level shifters, enable buffers
-     - 77 devices
+     - 79 devices
      - 0.000
      - 0.000
      - 0.000
@@ -177,18 +178,21 @@ error.
      - 0.000
      - 0.001
      - 0.001
-     - 15.809
+     - 19.877
    * - Every device together
-     - 302 devices
-     - 8.620
-     - 8.054
-     - 7.536
-     - 9.267
-     - 20.813
+     - 304 devices
+     - 10.374
+     - 10.101
+     - 9.371
+     - 11.460
+     - 28.187
 
-The cells' shifts from the muted run add up to the total shift within 0.12 to 0.39 mV rms at each
+The cells' shifts from the muted run add up to the total shift within 0.22 to 0.43 mV rms at each
 common mode, so the table gives each group's share as well as their order. The row's own figure in
-the sign-off run is the same 9.27 mV (``signoff run signoff/wisgm.toml``, extracted core).
+the sign-off run ``ci-2026-12-25c`` (``runs/signoff.md``) is the same 11.46 mV. The kit draws
+mismatch in netlist order, so a device added anywhere before a group hands it other draws. The
+9.27 mV read before the gate capacitors were added came from another set of 30 samples (see the
+design failures).
 
 What the table shows
 --------------------
@@ -201,15 +205,15 @@ What the table shows
   the transfer (the bottom units near ground, the top units near VDD).
 - The fixed fold sources at L = 5 um add under 1 mV each, and the cascodes, the floating sources
   and the output stages less than 0.1 mV.
-- The input core adds 1.3 to 1.5 mV where one pair works alone and 0.9 mV in the middle. Its tails,
+- The input core adds 1.3 to 1.5 mV where one pair works alone and 1.0 mV in the middle. Its tails,
   replicas and zener act in common mode and add nothing measurable.
 - The CMFB's own mismatch, including that of its fast pair, moves only the output common mode.
 
 Why 3 mV is out of reach
 ------------------------
 
-Without the CMFB-controlled units the rest would give about 2.2 mV, so the row needs those units
-below about 2 mV together, about five times less than their 7.7 and 6.8 mV today.
+Without the CMFB-controlled units the rest would give about 2.1 mV, so the row needs those units
+below about 2 mV together, about five times less than their 8.2 and 7.4 mV today.
 
 - CMFB-controlled units. Their current follows the input stage's tail, since they must carry one
   pair current a side, so a larger tail does not help. In strong inversion their current error
@@ -222,7 +226,7 @@ below about 2 mV together, about five times less than their 7.7 and 6.8 mV today
   while the trials below lost 4 to 20 degrees of common-mode loop margin for 1.9 to 2.7 mV, in a
   loop that then kept 43.8 degrees at ff_cold and now keeps 49.3. Units split onto a slow path at L = 4 um
   railed the outputs at wake-up (see the design failures).
-- Input pairs. Their 1.9 mV is set by their gate area, and larger pairs cost the gain-one phase
+- Input pairs. Their 1.8 mV is set by their gate area, and larger pairs cost the gain-one phase
   margin (next section). A larger tail current at the same area would raise their gm only as the
   square root of the current, against the 21 uA left under the project's 1.40 mA supply-current row
   at tt, and would move the unity-gain frequency that the Miller capacitors set.
