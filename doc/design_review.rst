@@ -185,11 +185,12 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - High
      - The cascode gates come from diodes at the cascodes' own density stacked on triode devices,
        so the fold sources' drop follows their saturation voltage over the corners, and the
-       cascodes are twice as wide at L = 1.5 um (``xschem/summing.sch``). Open-loop gain is 72.7
-       dB at ss_hot and 66.7 dB at ff_hot (``signoff sim signoff/wisgm.toml ol --corner
-       ss_hot|ff_hot --schematic``).
+       cascodes are twice as wide at L = 1.5 um (``xschem/summing.sch``). Open-loop gain is 72.8
+       dB at ss_hot and 66.7 dB at ff_hot on the extracted core (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``ol`` and ``wake`` at every corner. The operating-point table ``doc/headroom.rst`` (``make
-       headroom``) at ss_cold, ss_hot, ff_hot and ff_hot with 3.0 V, five input common modes.
+       headroom``) at ss_cold, ss_hot, ff_hot and ff_hot with 3.0 V, five input common modes,
+       where four devices stay short of 100 mV at some points with every row met (pending
+       ``headroom_margin``, attempts in the design failures).
    * - R2
      - The CMFB compared the resistor-averaged common mode with vocm by one degenerated pair, not by
        the differential-difference amplifier that the specification names.
@@ -204,8 +205,8 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - Unity-gain frequency 38.7 MHz at ss_hot against 40.
      - Medium
      - The cascodes at L = 1.5 um in place of 3 um move the summing circuit's non-dominant poles
-       out. The unity-gain frequency at ss_hot is 41.6 MHz on the schematic with the Miller
-       capacitors unchanged (``signoff sim signoff/wisgm.toml ol --corner ss_hot --schematic``).
+       out. The unity-gain frequency at ss_hot is 41.7 MHz on the extracted core with the
+       Miller capacitors unchanged (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``ol`` at every corner, on the extracted core.
    * - R4
      - On a 40 us supply ramp with en high, ready rose 49 ns (ss_hot) and 21 ns (ff_hot) before the
@@ -225,9 +226,9 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - Offset sigma 20.4 mV at tt against the 3 mV stretch row.
      - High
      - The bench's gain-one network was part of the figure, so the bench now reads the offset
-       across the amplifier's inputs: 12.2 mV at tt on the extracted core (``signoff sim
-       signoff/wisgm.toml offset --corner tt``). The fixed fold sources are at L = 5 um. The
-       CMFB-controlled units give 8.3 and 6.6 mV and stay at L = 1 um, because every longer trial
+       across the amplifier's inputs: 11.46 mV at tt on the extracted core (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
+       The fixed fold sources are at L = 5 um. The CMFB-controlled units give 8.2 and 7.4 mV and
+       stay at L = 1 um, because every longer trial
        cost the common-mode loop more than its margin, and the row stays pending
        (``doc/offset.rst``).
      - ``offset`` with 30 samples at tt (row ``offset_sigma``), the contribution table
@@ -237,8 +238,7 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
      - Supply current 1.463 mA at tt, with no room for any fix that adds current.
      - Medium
      - The CMFB draws near its old current after the redesign, and the output stage's quiescent
-       current is unchanged; the whole circuit draws 1.379 mA at tt on the schematic (``signoff
-       sim signoff/wisgm.toml idd --corner tt --schematic``).
+       current is unchanged; the whole circuit draws 1.379 mA at tt (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``idd`` at tt (row ``supply_current``) and project row ``supply_current_target`` at 1.40 mA.
    * - R7
      - Six runs of the first review and the crossings of the specification's ranges were not run.
@@ -258,8 +258,8 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        reference input of a degenerated pair (22 kOhm between its sources sets its gm, not the
        units' current) whose units cover one pair current a side at ff_hot with 3.0 V. The pair's
        input, not the output common mode, carries the N-to-P transfer: the error is 0.45 mV at tt
-       and 0.71 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
-       extracted core).
+       and 0.72 mV at ff_hot with 3.0 V over input common mode 0 V to VDD (``branch``,
+       extracted core, sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``branch`` at every corner (project row ``output_cm_error``) and at ff_hot with 3.0 V
        (``output_cm_error_low_supply``), ``ol`` and ``loop`` at ff_hot with 3.0 and 3.3 V in
        ``runs/crossings.md``.
@@ -309,8 +309,8 @@ trimming what is left. The findings and what became of each:
        and input common mode 0.825 V the common-mode loop was positive at DC.
      - High
      - Both CMFB pairs are degenerated, and the fast pair's gm is set by 22 kOhm between its
-       sources and not by the units' current. The common-mode loop keeps 52.8 degrees at tt and
-       49.3 at ff_cold on the extracted core (``cmloop``).
+       sources and not by the units' current. The common-mode loop keeps 53.3 degrees at tt and
+       49.5 at ff_cold on the extracted core (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``cmloop`` through both transitions at every corner (row ``cmfb_phase_margin``) and the
        50 mV source common-mode step (``cm_step``).
    * - C3
@@ -325,7 +325,7 @@ trimming what is left. The findings and what became of each:
        current (310 to 455 uA a side, about 1.66 mA in all).
      - Medium
      - The supply current is measured on the whole circuit from a transient, output stage
-       included: 1.379 mA at tt on the schematic.
+       included: 1.379 mA at tt (sign-off run ``ci-2026-12-25c``, ``runs/signoff.md``).
      - ``idd`` at tt (rows ``supply_current`` and ``supply_current_target``).
    * - C5
      - A cascode-gate diode at the cascode's own density starves its source, which keeps 0.07 V.

@@ -26,7 +26,7 @@ constant-gm rail-to-rail input stage with gm-control by an electronic zener diod
 ## Results
 
 The table is from the sign-off run `ci-2026-12-25c` (`bash .ci/run` in a fresh clone of commit
-57664f6 with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`. Every row
+68ecb2a with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`. Every row
 of `signoff/wisgm.toml` is simulated in ngspice with the input core (both pairs, their tails and
 the electronic zener) from its Magic extraction, and with every other block from its schematic
 netlist with estimated wire loads. The bias and level-shifter rows use benches that hold no input

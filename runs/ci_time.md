@@ -1,20 +1,20 @@
 # CI time
 
-Run `ci-2026-12-25`: `bash .ci/run` in a fresh clone of commit dea0d6b with an empty HOME, on a
-machine with 8 cores, on 2026-12-25.
+Run `ci-2026-12-25c`: `bash .ci/run` in a fresh clone of commit 68ecb2a with an empty HOME, on a
+machine with 8 cores, on 2026-12-25. It builds the netlists and the drawn core, runs the tests of
+the measurement code, then `signoff run signoff/core.toml` and `signoff run signoff/wisgm.toml`.
 
 | Part | Wall time | CPU time |
 |---|---|---|
-| Whole run, set-up, netlists, unit tests and `signoff run signoff/wisgm.toml` | 3 min 30 s | 21 min 6 s user |
-| Spec group of the sign-off (every bench at its corners) | 3 min 18 s | |
+| Whole run | 7 min 58 s | 46 min 36 s user |
+| Core configuration: extraction, DRC, LVS and the core_gm bench (57 s of spec) | about 1 min | |
+| Core configuration: its two planted faults, each rebuilt and rerun | 88 s | |
+| Whole circuit's spec group (every bench at its corners, extracted core) | 5 min 19 s | |
 
-A second run, `ci-2026-12-25b`, on commit 61fcbf0 after the measurement code's row parser was
-shared, took 3 min 19 s (19 min 54 s user), ended in SIGNOFF OPEN with the same 15 of 26 rows met,
-and wrote the same table to the last digit.
-
-The plan's budget is about 130 CPU-minutes and 20 minutes on 8 cores with the model bench, the
-drawn core's configuration and four faults, none of which is built yet. The slow supply ramp
-(`ramp`) is the longest single run, 86 s at tt.
+The earlier run of the same circuit on commit 57664f6 took 7 min 38 s and gave the same figures.
+The first cut's run, `ci-2026-12-25` on commit dea0d6b, took 3 min 30 s with the schematic core,
+no core configuration and fewer benches. The limit in the plan is 20 minutes on 8 cores; the
+model, sequencer and flow benches are not built yet.
 
 ## Each bench at one corner
 
