@@ -80,7 +80,8 @@ the row's own corners and supplies. A blank tt cell marks a row stated at anothe
 
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The core's configuration
 ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row that is built is met at
-every corner except the project row shifter_static_current, and every open row, with the parts
+every corner except the project row shifter_static_current and the stretch row offset_sigma,
+which gates nothing, and every open row, with the parts
 not built yet (model, sequencer bench and flow), is listed with its figure and reason in
 `signoff/pending`, which CI prints.
 
