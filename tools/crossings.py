@@ -84,6 +84,12 @@ def _format(value):
     return f"{value:.4g}"
 
 
+def git_revision():
+    """Short hash of the checked-out commit, for the records."""
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
 def run_crossing(name, corner, at, benches, cores):
     out = ROOT / "build" / "crossings" / corner.replace(" ", "_") / (at or "own").replace("=", "_")
     command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--out", str(out), "-j", str(cores)]
@@ -125,8 +131,7 @@ def main():
     parser.add_argument("--parallel", type=int, default=2, help="crossings run at once")
     parser.add_argument("--cores", type=int, default=2, help="cores for each crossing")
     arguments = parser.parse_args()
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
+    revision = git_revision()
     with ThreadPoolExecutor(arguments.parallel) as pool:
         jobs = [pool.submit(run_crossing, *crossing, arguments.benches, arguments.cores)
                 for crossing in CROSSINGS]

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from crossings import _format, parse_output
+from crossings import _format, git_revision, parse_output
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/runs.toml"
@@ -124,8 +124,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--parallel", type=int, default=2, help="runs at once, one core each")
     arguments = parser.parse_args()
-    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True).stdout.strip() or "unknown"
+    revision = git_revision()
     with ThreadPoolExecutor(arguments.parallel) as pool:
         results = list(pool.map(run, RUNS))
     write_record(results, revision)
