@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom review-runs offset-contributions clean
+.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom review-runs offset-contributions flow flow-image clean
 .SECONDARY:
 
 all: netlists
@@ -101,6 +101,21 @@ headroom: netlists
 OFFSET_FLAGS ?=
 offset-contributions: netlists layout
 	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)
+
+# SEQUENCER FLOW
+# The kit's stock OpenROAD flow through finish, into build/flow, then slack at both corners.
+FLOW_RESULTS := build/flow/results/sky130hd/wake_sequencer/base
+
+flow:
+	python3 flow/run.py
+
+$(FLOW_RESULTS)/6_final.gds: rtl/wake_sequencer.sv flow/config.mk flow/wake_sequencer.sdc flow/slack.tcl flow/run.py
+	python3 flow/run.py
+
+flow-image: doc/sequencer_layout.png
+
+doc/sequencer_layout.png: $(FLOW_RESULTS)/6_final.gds flow/render.py
+	$(PYTHON_EXE) flow/render.py $< $@
 
 # SEQUENCER FOR D_COSIM
 build/sim/wake_sequencer: rtl/wake_sequencer.sv
