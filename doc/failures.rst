@@ -391,3 +391,10 @@ P cascodes short of the 100 mV margin at ff_hot, top of the input range
   above, gave them 79 mV but took the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)
   broke DC gain and THD. A cascode gate bias whose drop is the fold source's saturation voltage
   plus a fixed step, rather than a multiple of it, would be needed.
+
+Synchroniser inputs left unconstrained by check_setup
+  The first sequencer constraints bounded en, bias_ok and rst_n with ``set_max_delay`` alone.
+  OpenSTA's ``check_setup`` then listed the three ports as missing an input delay and both
+  synchronisers' first stages as unconstrained endpoints, although ``report_checks`` timed those
+  paths against the bound. The ports now also carry an input delay of 0 against clk, which the
+  bound overrides, and ``flow/run.py`` fails on any ``check_setup`` warning.

@@ -1,4 +1,5 @@
-# One corner a session, so that no clock latency mixes the slow and fast corners
+# CORNER
+# One corner a session, so that no clock latency mixes the slow and fast corners.
 set corner $::env(TIMING_CORNER)
 foreach library $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $library

@@ -74,15 +74,15 @@ the row's own corners and supplies. A blank tt cell marks a row stated at anothe
 | model_agreement | | | | | not built |
 | sequencer_bench | | | | | not built |
 | sequencer_reset | | | | | not built |
-| flow_routing | | | | | not built |
-| flow_setup_slack | | | | | not built |
-| flow_hold_slack | | | | | not built |
+| flow_routing, after detailed routing | at most 0 | | 0, slow and fast | routed sequencer | met in `make flow`, after the recorded run |
+| flow_setup_slack, 5% derate | at least 0 ns | | 9.336 ns, slow | routed sequencer | met in `make flow`, after the recorded run |
+| flow_hold_slack, 5% derate | at least 0 ns | | 0.105 ns, fast | routed sequencer | met in `make flow`, after the recorded run |
 
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The core's configuration
 ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row that is built is met at
 every corner except the project row shifter_static_current and the stretch row offset_sigma,
 which gates nothing, and every open row, with the parts
-not built yet (model, sequencer bench and flow), is listed with its figure and reason in
+not built yet (model and sequencer bench), is listed with its figure and reason in
 `signoff/pending`, which CI prints.
 
 ## Blocks
@@ -120,15 +120,15 @@ settles more slowly.
 ## Set-up and use
 
 The project needs the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Magic, Netgen,
-KLayout and `signoff`, the sign-off command installed on these machines. The project does not build
-or change `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+KLayout, OpenROAD and Yosys with the stock OpenROAD flow under `FLOW_HOME`, and `signoff`, the
+sign-off command installed on these machines. The project does not build or change `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in `signoff/pending`.
 
 Two commands do the whole set-up on a fresh machine:
 
 ```
 make wake        # main job: netlists and the drawn core, then the whole circuit waking and buffering at tt
-bash .ci/run     # installs make, patch and pytest, then runs the test command, make test
+bash .ci/run     # installs make, patch, time and pytest, then runs the test command, make test
 ```
 
 `make test` runs the tests of the measurement code, then `signoff run signoff/core.toml` and
@@ -143,6 +143,8 @@ its device lists. Outside CI:
 | `make headroom` | `doc/headroom.rst`, vds minus vdsat of every signal-path device |
 | `make offset-contributions` | contribution of each matched group to the offset, for `doc/offset.rst` |
 | `make layout-image` | `doc/input_stage.png`, the drawn core |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its three figures |
+| `make flow-image` | `doc/sequencer_layout.png`, the routed sequencer |
 
 ## Documents
 
@@ -150,6 +152,7 @@ its device lists. Outside CI:
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
 - `doc/input_core.rst`: the drawn core, its floorplan and its sign-off
+- `doc/sequencer_flow.rst`: the sequencer's flow settings, constraints, slack and area
 - `doc/headroom.rst`: operating-point table at the worst corners
 - `doc/offset.rst`: offset contributions and why 3 mV is out of reach
 - `runs/`: the recorded sign-off run, CI time, crossings, the review's runs and the wake under mismatch
