@@ -12,7 +12,7 @@ specification.loader.exec_module(flow)
 
 SLOW = (CASES / "flow_slack_slow.rpt").read_text()
 FAST = (CASES / "flow_slack_fast.rpt").read_text()
-ROUTE = (CASES / "flow_route.log").read_text()
+ROUTE = (CASES / "flow_route_drt.txt").read_text()
 
 
 def slack_report(setup, hold):
