@@ -1,0 +1,127 @@
+// Real-number model of wisgm closed at gain one in its 1 kOhm network with 2 pF on each output.
+`timescale 1ns / 1ps
+
+module wisgm_model (
+  input  logic bias_en,   // vccd-side enables from the sequencer, active high
+  input  logic cmfb_en,
+  input  logic out_en,
+  input  real  src_p,     // sources into the gain-one network, V
+  input  real  src_m,
+  output real  out_p,     // amplifier outputs, V
+  output real  out_m,
+  output logic bias_ok    // bias established, vccd side
+);
+
+  `include "wisgm_model_params.svh"
+
+  localparam real STEP = 0.01;  // ns
+  localparam real PI = 3.14159265358979;
+
+  // FIRST-ORDER SECTIONS
+  // Each lag moves by the exact share of its step response in one model step.
+  localparam real INPUT_TAU = NETWORK_R * INPUT_C / 2.0 * 1e9;  // ns, both network resistors in parallel
+  localparam real SECOND_TAU = 1e9 / (2.0 * PI * SECOND_POLE_HZ);  // ns
+  localparam real INPUT_SHARE = 1.0 - $exp(-STEP / INPUT_TAU);
+  localparam real SECOND_SHARE = 1.0 - $exp(-STEP / SECOND_TAU);
+  localparam real DIFFERENTIAL_SWING = SWING_HIGH - SWING_LOW;
+
+  // ENABLES THROUGH THE LEVEL SHIFTERS
+  logic bias_on, cmfb_on, out_on;
+
+  assign #(SHIFTER_DELAY) bias_on = (bias_en === 1'b1);
+  assign #(SHIFTER_DELAY) cmfb_on = (cmfb_en === 1'b1);
+  assign #(SHIFTER_DELAY) out_on = (out_en === 1'b1);
+
+  // BIAS
+  // bias_ok needs the bias_en high for the whole simulated delay and falls with it.
+  realtime bias_rise;
+
+  initial begin
+    bias_rise = 0.0;
+    bias_ok = 1'b0;
+  end
+
+  always @(posedge bias_en) bias_rise = $realtime;
+
+  // TABLES OVER INPUT COMMON MODE
+  function automatic real table_at(input int which, input real common_mode);
+    real position, fraction, low, high;
+    int index;
+    position = common_mode / TABLE_STEP;
+    if (position < 0.0) position = 0.0;
+    if (position > TABLE_POINTS - 1) position = TABLE_POINTS - 1;
+    index = $rtoi(position);
+    if (index > TABLE_POINTS - 2) index = TABLE_POINTS - 2;
+    fraction = position - index;
+    low = (which == 0) ? table_gm(index) : table_steering(index);
+    high = (which == 0) ? table_gm(index + 1) : table_steering(index + 1);
+    return low + fraction * (high - low);
+  endfunction
+
+  function automatic real clamp(input real value, input real low, input real high);
+    return (value < low) ? low : (value > high) ? high : value;
+  endfunction
+
+  // STATE
+  real input_diff;   // across the amplifier inputs, V
+  real miller;       // Miller integrator, differential, V
+  real output_diff;  // after the second pole, V
+  real output_cm;
+  real source_diff, source_cm, input_cm;
+  real gm, steering, current, cm_slew, cm_target;
+  logic active;
+
+  initial begin
+    input_diff = 0.0;
+    miller = 0.0;
+    output_diff = 0.0;
+    output_cm = 0.0;
+    out_p = 0.0;
+    out_m = 0.0;
+  end
+
+  always begin
+    #(STEP);
+    bias_ok = bias_on && bias_en === 1'b1 && ($realtime - bias_rise >= BIAS_DELAY);
+    active = bias_ok && out_on;
+    source_diff = src_p - src_m;
+    source_cm = (src_p + src_m) / 2.0;
+
+    if (!active) begin
+      // High-impedance outputs follow the source through the network.
+      output_diff = source_diff;
+      miller = source_diff;
+      output_cm = source_cm;
+      input_diff = -source_diff;
+    end else begin
+      // NETWORK
+      input_diff += (-(source_diff + output_diff) / 2.0 - input_diff) * INPUT_SHARE;
+      input_cm = (source_cm + output_cm) / 2.0;
+
+      // INPUT STAGE
+      gm = table_at(0, input_cm);
+      steering = table_at(1, input_cm);
+      current = steering * $tanh(gm * input_diff / steering);
+
+      // MILLER INTEGRATOR AND SECOND POLE
+      miller += (current - miller / MILLER_R) / MILLER_C * STEP * 1e-9;
+      miller = clamp(miller, -DIFFERENTIAL_SWING, DIFFERENTIAL_SWING);
+      output_diff += (miller - output_diff) * SECOND_SHARE;
+
+      // COMMON MODE
+      // The CMFB's own large-signal current is not extracted, so the common mode moves at the
+      // single-ended slew rate of the input stage.
+      cm_target = (bias_ok && cmfb_on) ? VOCM : FREE_CM;
+      cm_slew = steering / (2.0 * MILLER_C) * STEP * 1e-9;
+      output_cm += clamp(cm_target - output_cm, -cm_slew, cm_slew);
+    end
+
+    out_p = clamp(output_cm + output_diff / 2.0, SWING_LOW, SWING_HIGH);
+    out_m = clamp(output_cm - output_diff / 2.0, SWING_LOW, SWING_HIGH);
+    if (!active) begin
+      out_p = src_p;
+      out_m = src_m;
+    end
+  end
+
+endmodule
