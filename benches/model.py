@@ -180,7 +180,7 @@ def main():
         sys.exit(f"model: {failure}")
     print(f"parameters: gm at vocm {amplifier['gm'][len(amplifier['gm']) // 2] * 1e6:.1f} uS, "
           f"Miller capacitance {amplifier['miller_f'] * 1e12:.3f} pF, second pole "
-          f"{amplifier['second_pole_hz'] / 1e6:.1f} MHz, input capacitance {amplifier['input_f'] * 1e12:.3f} pF, "
+          f"{amplifier['second_pole_hz'] / 1e6:.1f} MHz, zero {amplifier['zero_hz'] / 1e6:.1f} MHz, input capacitance {amplifier['input_f'] * 1e12:.3f} pF, "
           f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns")
     results = dict(figures)
     results.update({

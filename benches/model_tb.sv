@@ -73,6 +73,7 @@ module model_tb;
     $display("ugf_mhz = %.6g", table_gm(TABLE_POINTS / 2) / (2.0 * PI * MILLER_C) * 1e-6);
     $display("slew_v_per_us = %.6g", table_steering(TABLE_POINTS / 2) / MILLER_C * 1e-6);
     $display("second_pole_mhz = %.6g", SECOND_POLE_HZ * 1e-6);
+    $display("zero_mhz = %.6g", ZERO_HZ * 1e-6);
     $display("swing_v = %.6g", SWING_HIGH - SWING_LOW);
     $finish;
   end

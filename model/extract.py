@@ -5,6 +5,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
@@ -15,8 +17,9 @@ from settle import MeasurementError  # noqa: E402
 PARAMETER_FILE = "wisgm_model_params.svh"
 TABLE_STEPS = 12            # input common-mode grid, 0 V to VDD
 STEERING_INPUT = 1.0        # differential input that steers every tail fully, V
-NOISE_GAIN = 2.0            # gain-one network
 INTEGRATOR_HZ = 1e6         # Miller capacitance read here, far above the first pole and below the second
+FIT_BAND = (5e6, 3e8)       # Hz, around the gain-one loop's crossing and closed-loop bandwidth
+OUTPUT_BAND = (1e6, 1e9)    # Hz
 NGSPICE_MINUTES = 5
 
 
@@ -69,6 +72,10 @@ vfeed_p srcp feed_p 0
 vfeed_m srcm feed_m 0
 xrsp feed_p inp 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
 xrsm feed_m inm 0 sky130_fd_pr__res_high_po w=1.41 l=3.14 mult=1 m=1
+
+* OUTPUT CURRENT FOR THE OUTPUT IMPEDANCE
+iout_p 0 outp dc 0 ac 0
+iout_m 0 outm dc 0 ac 0
 .nodeset v(outp)={{vdd/2}} v(outm)={{vdd/2}}
 """
 
@@ -102,6 +109,13 @@ def amplifier_control(vdd, points):
               "let y_re = real(admittance)", "let y_im = imag(admittance)",
               "let r_re = real(resistance)",
               "wrdata open_loop.dat gain_re gain_im gm_re gm_im y_re y_im r_re", "destroy all"]
+
+    # OUTPUT IMPEDANCE AT VOCM
+    # Equal and opposite currents into the outputs give the impedance of one side as the differential voltage.
+    lines += ["alter vdiff_p ac = 0", "alter vdiff_m ac = 0", "alter iout_p ac = 0.5", "alter iout_m ac = -0.5",
+              "ac dec 20 100 3e9", "let z_re = real(v(outp) - v(outm))", "let z_im = imag(v(outp) - v(outm))",
+              "wrdata output_impedance.dat z_re z_im", "destroy all",
+              "alter iout_p ac = 0", "alter iout_m ac = 0"]
 
     # COMMON MODE WITH THE CMFB OFF
     lines += ["alter vcmfb_on dc = 0", f"alter vcmfb_off dc = {vdd:.9g}", "op",
@@ -194,69 +208,108 @@ def interpolate_log(frequency, values, target):
     raise MeasurementError(f"{target:g} Hz is outside the sweep")
 
 
-def loop_figures(block, gm_table_value):
-    """Miller capacitance, DC gain, second pole, input capacitance and network resistance.
+def least_squares(columns, target):
+    """Real solution x of sum(columns[k] * x[k]) = target over complex samples, columns scaled first."""
+    matrix = np.column_stack(columns)
+    scale = np.abs(matrix).max(axis=0)
+    if np.any(scale == 0):
+        raise MeasurementError("a fit column is zero")
+    matrix = matrix / scale
+    solution, _, rank, _ = np.linalg.lstsq(np.vstack([matrix.real, matrix.imag]),
+                                           np.concatenate([target.real, target.imag]), rcond=None)
+    if rank < len(columns):
+        raise MeasurementError("the fit is singular")
+    return solution / scale
 
-    The gain-one loop crosses unity where the open-loop gain equals the noise gain, and the
-    second pole is the single pole that gives the open-loop response's excess phase there.
+
+def pole_pair(first, second):
+    """Natural frequency and damping of 1 + first s + second s^2."""
+    if first <= 0 or second <= 0:
+        raise MeasurementError(f"denominator 1 + {first:.3g} s + {second:.3g} s^2 is not stable")
+    natural = 1 / math.sqrt(second)
+    return natural / (2 * math.pi), first * natural / 2
+
+
+def band(frequency, values, limits):
+    chosen = (frequency >= limits[0]) & (frequency <= limits[1])
+    if np.count_nonzero(chosen) < 10:
+        raise MeasurementError(f"fewer than ten points from {limits[0]:g} to {limits[1]:g} Hz")
+    return frequency[chosen], values[chosen]
+
+
+def loop_figures(block, gm_table_value):
+    """Miller integrator, its zero and pole pair, input capacitance and network resistance.
+
+    The open-loop gain is gm / (s C + 1 / R) times (1 - s / wz) / (1 + 2 d s / wp + s^2 / wp^2):
+    C and R come from 1 MHz and DC, the zero and the pole pair from a least-squares fit over the
+    band where the gain-one loop crosses.
     """
-    frequency = block["frequency"]
-    if any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
+    frequency = np.array(block["frequency"])
+    if np.any(np.diff(frequency) <= 0):
         raise MeasurementError("open-loop frequency does not increase")
-    gain = [complex(re, im) for re, im in zip(block["gain_re"], block["gain_im"])]
-    current = [complex(re, im) for re, im in zip(block["gm_re"], block["gm_im"])]
-    magnitude = [abs(value) for value in gain]
-    phase = unwrapped_phase(gain)
+    gain = np.array(block["gain_re"]) + 1j * np.array(block["gain_im"])
+    current = np.array(block["gm_re"]) + 1j * np.array(block["gm_im"])
+    phase = unwrapped_phase(list(gain))
     if abs(phase[0]) > 45:
         raise MeasurementError(f"open-loop phase starts at {phase[0]:.1f} deg, so the first pole is below the sweep")
 
     # DC gain from the first point, one pole below it
-    dc_gain = magnitude[0] / math.cos(math.radians(phase[0]))
+    dc_gain = abs(gain[0]) / math.cos(math.radians(phase[0]))
 
     # Miller capacitance in the integrator band
-    gain_there = interpolate_log(frequency, magnitude, INTEGRATOR_HZ)
-    gm_there = interpolate_log(frequency, [abs(value) for value in current], INTEGRATOR_HZ)
-    miller = gm_there / (2 * math.pi * INTEGRATOR_HZ * gain_there)
+    gain_there = interpolate_log(list(frequency), list(abs(gain)), INTEGRATOR_HZ)
+    gm_there = interpolate_log(list(frequency), list(abs(current)), INTEGRATOR_HZ)
     if abs(gm_there / gm_table_value - 1) > 0.02:
         raise MeasurementError(f"gm of the open-loop run {gm_there:.4g} S differs from the table's {gm_table_value:.4g} S")
+    miller = gm_there / (2 * math.pi * INTEGRATOR_HZ * gain_there)
+    miller_r = dc_gain / gm_there
 
-    # crossing of the noise gain and the phase there
-    crossing = None
-    for index in range(1, len(frequency)):
-        if magnitude[index - 1] > NOISE_GAIN >= magnitude[index]:
-            fraction = math.log(magnitude[index - 1] / NOISE_GAIN) / \
-                       math.log(magnitude[index - 1] / magnitude[index])
-            log_frequency = math.log(frequency[index - 1]) + fraction * \
-                (math.log(frequency[index]) - math.log(frequency[index - 1]))
-            crossing = (math.exp(log_frequency), phase[index - 1] + fraction * (phase[index] - phase[index - 1]))
-            break
-    if crossing is None:
-        raise MeasurementError(f"the open-loop gain never falls through {NOISE_GAIN:g}")
-    loop_hz, loop_phase = crossing
-    excess = -loop_phase - 90
-    if not 0 < excess < 89:
-        raise MeasurementError(f"excess phase {excess:.1f} deg at the loop's crossing, so no second pole can be read")
-    second_pole = loop_hz / math.tan(math.radians(excess))
+    # zero and pole pair beyond the integrator
+    fit_frequency, fit_gain = band(frequency, gain, FIT_BAND)
+    s = 2j * math.pi * fit_frequency
+    excess = fit_gain * (s * miller + 1 / miller_r) / gm_there
+    first, second, zero = least_squares([excess * s, excess * s * s, -s], 1 - excess)
+    if zero == 0:
+        raise MeasurementError("the fit found no zero")
+    pole_hz, damping = pole_pair(first, second)
 
-    # input capacitance and the network resistor at the crossing
-    admittance = [complex(re, im) for re, im in zip(block["y_re"], block["y_im"])]
-    susceptance = interpolate_log(frequency, [value.imag for value in admittance], loop_hz)
-    input_capacitance = susceptance / (2 * math.pi * loop_hz)
+    # input capacitance over the same band, network resistor at DC
+    _, admittance = band(frequency, np.array(block["y_re"]) + 1j * np.array(block["y_im"]), FIT_BAND)
+    omega = 2 * math.pi * fit_frequency
+    input_capacitance = float(np.sum(admittance.imag * omega) / np.sum(omega * omega))
     resistance = block["r_re"][0]
     if input_capacitance <= 0 or resistance <= 0:
         raise MeasurementError("input capacitance or network resistance is not positive")
     return {
         "dc_gain": dc_gain,
         "miller_f": miller,
-        "loop_hz": loop_hz,
-        "loop_phase_deg": loop_phase,
-        "second_pole_hz": second_pole,
+        "miller_ohm": miller_r,
+        "zero_hz": -1 / (2 * math.pi * zero),
+        "second_pole_hz": pole_hz,
+        "second_damping": damping,
         "input_f": input_capacitance,
         "network_ohm": resistance,
     }
 
 
-def amplifier_figures(text, record, vdd):
+def output_figures(block):
+    """Differential output impedance as (R + s L) / (1 + 2 d s / wp + s^2 / wp^2), least squares."""
+    frequency = np.array(block["frequency"])
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("output-impedance frequency does not increase")
+    impedance = np.array(block["z_re"]) + 1j * np.array(block["z_im"])
+    fit_frequency, fit_impedance = band(frequency, impedance, OUTPUT_BAND)
+    s = 2j * math.pi * fit_frequency
+    first, second, resistance, inductance = least_squares(
+        [fit_impedance * s, fit_impedance * s * s, -np.ones_like(s), -s], -fit_impedance)
+    if resistance <= 0:
+        raise MeasurementError(f"output resistance {resistance:.3g} Ohm is not positive")
+    pole_hz, damping = pole_pair(first, second)
+    return {"output_ohm": resistance, "output_h": inductance, "output_pole_hz": pole_hz,
+            "output_damping": damping}
+
+
+def amplifier_figures(text, folder, vdd):
     supply = single_row(text, "supply", 1)[0]
     if abs(supply - vdd) > 1e-6 * vdd:
         raise MeasurementError(f"the deck ran at vdd {supply}, expected {vdd}")
@@ -280,11 +333,14 @@ def amplifier_figures(text, record, vdd):
     if not low < vdd / 2 < high:
         raise MeasurementError(f"outputs at {high:.3f} and {low:.3f} V when steered, so no swing can be read")
 
-    blocks = read_blocks(record, ["frequency", "gain_re", "gain_im", "gm_re", "gm_im", "y_re", "y_im", "r_re"])
-    if len(blocks) != 1:
-        raise MeasurementError(f"{len(blocks)} open-loop records, expected one")
+    blocks = read_blocks(folder / "open_loop.dat",
+                         ["frequency", "gain_re", "gain_im", "gm_re", "gm_im", "y_re", "y_im", "r_re"])
+    outputs = read_blocks(folder / "output_impedance.dat", ["frequency", "z_re", "z_im"])
+    if len(blocks) != 1 or len(outputs) != 1:
+        raise MeasurementError(f"{len(blocks)} open-loop and {len(outputs)} output-impedance records, expected one each")
     middle = points.index(min(points, key=lambda point: abs(point - vdd / 2)))
     figures = loop_figures(blocks[0], gm[middle])
+    figures.update(output_figures(outputs[0]))
     figures.update({"points": points, "gm": gm, "steering": steering, "free_cm": free,
                     "swing_high": high, "swing_low": low})
     return figures
@@ -326,16 +382,19 @@ def parameter_text(environment, amplifier, bias):
     lines += [
         "",
         "// LOOP",
-        f"localparam real MILLER_C = {amplifier['miller_f']:.6e};  // F, from the open-loop response",
-        f"localparam real DC_GAIN = {amplifier['dc_gain']:.6e};",
-        f"localparam real MILLER_R = {amplifier['dc_gain'] / amplifier['gm'][len(amplifier['gm']) // 2]:.6e};  "
-        f"// Ohm, DC gain over gm at vocm",
-        f"localparam real SECOND_POLE_HZ = {amplifier['second_pole_hz']:.6e};  "
-        f"// excess phase at the {amplifier['loop_hz'] / 1e6:.1f} MHz crossing",
+        f"localparam real MILLER_C = {amplifier['miller_f']:.6e};  // F",
+        f"localparam real MILLER_R = {amplifier['miller_ohm']:.6e};  // Ohm, DC gain {amplifier['dc_gain']:.4g}",
+        f"localparam real ZERO_HZ = {amplifier['zero_hz']:.6e};  // right half plane when positive",
+        f"localparam real SECOND_POLE_HZ = {amplifier['second_pole_hz']:.6e};  // pole pair",
+        f"localparam real SECOND_DAMPING = {amplifier['second_damping']:.6e};",
         f"localparam real INPUT_C = {amplifier['input_f']:.6e};  // F, each input",
         f"localparam real NETWORK_R = {amplifier['network_ohm']:.6e};  // Ohm",
         "",
         "// OUTPUT",
+        f"localparam real OUTPUT_R = {amplifier['output_ohm']:.6e};  // Ohm, one side",
+        f"localparam real OUTPUT_L = {amplifier['output_h']:.6e};  // H",
+        f"localparam real OUTPUT_POLE_HZ = {amplifier['output_pole_hz']:.6e};",
+        f"localparam real OUTPUT_DAMPING = {amplifier['output_damping']:.6e};",
         f"localparam real SWING_HIGH = {amplifier['swing_high']:.6e};  // V",
         f"localparam real SWING_LOW = {amplifier['swing_low']:.6e};  // V",
         f"localparam real FREE_CM = {amplifier['free_cm']:.6e};  // V, CMFB off",
@@ -364,7 +423,7 @@ def environment_from(variables):
 
 def extract(folder, environment):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("open_loop.dat", PARAMETER_FILE):
+    for name in ("open_loop.dat", "output_impedance.dat", PARAMETER_FILE):
         (folder / name).unlink(missing_ok=True)
     vdd = environment["vdd"]
 
@@ -373,7 +432,7 @@ def extract(folder, environment):
                     + amplifier_blocks(environment["header"], environment["netlist"])
                     + "\n".join(amplifier_control(vdd, common_modes(vdd))) + "\n")
     text = run_ngspice(folder, deck, NGSPICE_MINUTES)
-    amplifier = amplifier_figures(text, folder / "open_loop.dat", vdd)
+    amplifier = amplifier_figures(text, folder, vdd)
 
     deck = folder / "model_bias.sp"
     deck.write_text(bias_deck(environment["header"], environment["netlist"]))
@@ -393,7 +452,8 @@ def main():
         sys.exit(f"extract: {error}")
     middle = len(amplifier["gm"]) // 2
     print(f"gm at vocm {amplifier['gm'][middle] * 1e6:.1f} uS, Miller capacitance {amplifier['miller_f'] * 1e12:.3f} pF, "
-          f"second pole {amplifier['second_pole_hz'] / 1e6:.1f} MHz, bias_ok after {bias['bias_s'] * 1e9:.1f} ns")
+          f"zero {amplifier['zero_hz'] / 1e6:.1f} MHz, pole pair {amplifier['second_pole_hz'] / 1e6:.1f} MHz, "
+          f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns")
 
 
 if __name__ == "__main__":

@@ -14,15 +14,17 @@ module wisgm_model (
 
   `include "wisgm_model_params.svh"
 
-  localparam real STEP = 0.01;  // ns
+  localparam real STEP = 0.005;  // ns
+  localparam real DT = STEP * 1e-9;  // s
   localparam real PI = 3.14159265358979;
 
-  // FIRST-ORDER SECTIONS
-  // Each lag moves by the exact share of its step response in one model step.
+  // DERIVED CONSTANTS
+  // The input lag moves by the exact share of its step response in one model step.
   localparam real INPUT_TAU = NETWORK_R * INPUT_C / 2.0 * 1e9;  // ns, both network resistors in parallel
-  localparam real SECOND_TAU = 1e9 / (2.0 * PI * SECOND_POLE_HZ);  // ns
   localparam real INPUT_SHARE = 1.0 - $exp(-STEP / INPUT_TAU);
-  localparam real SECOND_SHARE = 1.0 - $exp(-STEP / SECOND_TAU);
+  localparam real ZERO_W = 2.0 * PI * ZERO_HZ;
+  localparam real SECOND_W = 2.0 * PI * SECOND_POLE_HZ;
+  localparam real OUTPUT_W = 2.0 * PI * OUTPUT_POLE_HZ;
   localparam real DIFFERENTIAL_SWING = SWING_HIGH - SWING_LOW;
 
   // ENABLES THROUGH THE LEVEL SHIFTERS
@@ -65,7 +67,10 @@ module wisgm_model (
   // STATE
   real input_diff;   // across the amplifier inputs, V
   real miller;       // Miller integrator, differential, V
-  real output_diff;  // after the second pole, V
+  real miller_rate;  // V/s
+  real core, core_rate;  // after the zero and the pole pair, V and V/s
+  real feed, feed_rate;  // network current through the output impedance, A and A/s
+  real output_diff;
   real output_cm;
   real source_diff, source_cm, input_cm;
   real gm, steering, current, cm_slew, cm_target;
@@ -74,6 +79,11 @@ module wisgm_model (
   initial begin
     input_diff = 0.0;
     miller = 0.0;
+    miller_rate = 0.0;
+    core = 0.0;
+    core_rate = 0.0;
+    feed = 0.0;
+    feed_rate = 0.0;
     output_diff = 0.0;
     output_cm = 0.0;
     out_p = 0.0;
@@ -89,10 +99,15 @@ module wisgm_model (
 
     if (!active) begin
       // High-impedance outputs follow the source through the network.
-      output_diff = source_diff;
-      miller = source_diff;
-      output_cm = source_cm;
       input_diff = -source_diff;
+      miller = source_diff;
+      miller_rate = 0.0;
+      core = source_diff;
+      core_rate = 0.0;
+      feed = 0.0;
+      feed_rate = 0.0;
+      output_diff = source_diff;
+      output_cm = source_cm;
     end else begin
       // NETWORK
       input_diff += (-(source_diff + output_diff) / 2.0 - input_diff) * INPUT_SHARE;
@@ -103,10 +118,21 @@ module wisgm_model (
       steering = table_at(1, input_cm);
       current = steering * $tanh(gm * input_diff / steering);
 
-      // MILLER INTEGRATOR AND SECOND POLE
-      miller += (current - miller / MILLER_R) / MILLER_C * STEP * 1e-9;
-      miller = clamp(miller, -DIFFERENTIAL_SWING, DIFFERENTIAL_SWING);
-      output_diff += (miller - output_diff) * SECOND_SHARE;
+      // MILLER INTEGRATOR
+      miller_rate = (current - miller / MILLER_R) / MILLER_C;
+      miller = clamp(miller + miller_rate * DT, -DIFFERENTIAL_SWING, DIFFERENTIAL_SWING);
+
+      // ZERO AND SECOND POLE PAIR
+      core_rate += ((miller - miller_rate / ZERO_W - core) * SECOND_W - 2.0 * SECOND_DAMPING * core_rate)
+                   * SECOND_W * DT;
+      core += core_rate * DT;
+
+      // NETWORK CURRENT THROUGH THE OUTPUT IMPEDANCE
+      // Each feedback resistor returns to an input instead of vocm, which the open-loop load assumed.
+      feed_rate += ((-input_diff / NETWORK_R - feed) * OUTPUT_W - 2.0 * OUTPUT_DAMPING * feed_rate)
+                   * OUTPUT_W * DT;
+      feed += feed_rate * DT;
+      output_diff = core + OUTPUT_R * feed + OUTPUT_L * feed_rate;
 
       // COMMON MODE
       // The CMFB's own large-signal current is not extracted, so the common mode moves at the
