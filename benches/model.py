@@ -31,8 +31,9 @@ ICARUS_MINUTES = 2
 def step_settling(columns, start, end):
     """Settling time of the one source step between start and end, from the source's mid-level crossing.
 
-    columns holds time, vd and srcd. The output must move by the source step (either sign) within
-    STEP_TOLERANCE, and stay in its band of TOLERANCE times its final value for HOLD before end.
+    columns holds time, vd and srcd. The output must move against the source step by its size within
+    STEP_TOLERANCE, as the gain-one network inverts, and stay in its band of TOLERANCE times its final
+    value for HOLD before end.
     """
     time = columns["time"]
     chosen = [index for index, stamp in enumerate(time) if start <= stamp <= end]
@@ -42,9 +43,7 @@ def step_settling(columns, start, end):
     vd = [columns["vd"][index] for index in chosen]
     source = [columns["srcd"][index] for index in chosen]
 
-    source_before = mean_between(time, source, time[0], time[0] + LEVEL_WINDOW)
-    source_after = mean_between(time, source, time[-1] - LEVEL_WINDOW, time[-1])
-    middle = (source_before + source_after) / 2
+    middle = (max(source) + min(source)) / 2
     edges = source_edges(time, [value - middle for value in source])
     if len(edges) != 1:
         raise MeasurementError(f"{len(edges)} source steps between {start * 1e9:.1f} and {end * 1e9:.1f} ns, "
@@ -52,11 +51,16 @@ def step_settling(columns, start, end):
     edge = edges[0][0]
     if edge - time[0] < LEVEL_WINDOW + GUARD:
         raise MeasurementError("no settled interval before the step")
+    source_step = mean_between(time, source, time[-1] - LEVEL_WINDOW, time[-1]) - \
+        mean_between(time, source, time[0], edge - GUARD)
     before = mean_between(time, vd, edge - LEVEL_WINDOW, edge - GUARD)
     final = mean_between(time, vd, time[-1] - LEVEL_WINDOW, time[-1])
-    source_step = source_after - source_before
-    if abs(abs(final - before) - abs(source_step)) > STEP_TOLERANCE * abs(source_step):
+    if abs((final - before) + source_step) > STEP_TOLERANCE * abs(source_step):
         raise MeasurementError(f"output moved {final - before:.3f} V for a {source_step:.3f} V source step")
+    # A slow drift can stay inside a band drawn around its own end.
+    earlier = mean_between(time, vd, time[-1] - 2 * LEVEL_WINDOW, time[-1] - LEVEL_WINDOW)
+    if abs(final - earlier) > TOLERANCE * abs(final) / 2:
+        raise MeasurementError(f"output still drifts by {abs(final - earlier) * 1e3:.2f} mV at the end of the record")
     after = [index for index, stamp in enumerate(time) if stamp >= edge - GUARD]
     return settle_time([time[index] for index in after], [vd[index] for index in after], edge, final,
                        TOLERANCE, hold=HOLD)
