@@ -102,7 +102,10 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - Model agreement measured over the sequencer's fixed counts hid a 60% settling error.
      - Medium
      - Compare the step's own settling, timed from the step; the model has the loop's second pole.
-     - The model bench is not built yet (pending ``model_bench``).
+     - ``model`` at every corner (row ``model_agreement``, worst 4.46% at ff_hot): a 0.5 V
+       differential step into the running loop, model and transistors both timed from the step.
+       ``tests/test_model.py`` reads model records stretched by 1.5 and 0.6 as 50% and 40%
+       (``doc/model.rst``).
    * - DR11
      - CI time did not add up (320 CPU-minutes against 240).
      - Medium

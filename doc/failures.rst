@@ -391,3 +391,26 @@ P cascodes short of the 100 mV margin at ff_hot, top of the input range
   above, gave them 79 mV but took the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)
   broke DC gain and THD. A cascode gate bias whose drop is the fold source's saturation voltage
   plus a fixed step, rather than a multiple of it, would be needed.
+
+Model with one second pole rang where the transistors settle smoothly
+  The first model carried the loop as gm over the Miller capacitance with one second pole, placed
+  where it gave the open-loop response's excess phase at the gain-one loop's crossing. The
+  settling error read 9.6% at tt, 1.7% at ss_cold, 2.2% at ss_hot, 59.4% at ff_cold and 82.0% at
+  ff_hot (``signoff sim signoff/wisgm.toml model``, extracted core). At ff_cold the model
+  overshot by 4.4 mV against a band of 1.25 mV, while the transistors approach without overshoot.
+  The open-loop response keeps its magnitude where its phase falls, as a right-half-plane zero
+  does, so a single pole that matches the phase at the crossing takes the gain away too early.
+  The closed loop also carries a path that the open-loop run does not: each feedback resistor
+  returns to an input instead of vocm, and the source reaches the outputs through the 185 Ohm
+  output impedance, which raises the loop's response near 100 MHz by about a quarter at tt. Tried
+  on the same records outside the bench, a delay in place of the pole gave up to 38% at ff_hot,
+  and with the output-impedance path up to 19%. The model now carries a zero and a pole pair
+  fitted to the open-loop response from 5 to 300 MHz and the network current through a fitted
+  output impedance, and reads 0.10% to 4.46% at the five corners (``doc/model.rst``).
+
+Settling read on a drifting record
+  The first settling finder drew its band around the mean of the record's last 20 ns, so an output
+  still drifting slowly stayed inside a band that moved with it and read as settled. Its test with
+  a 40 ns time constant caught it. The model bench now also requires the last two 20 ns windows to
+  agree within half the band.
+

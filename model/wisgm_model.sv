@@ -14,7 +14,7 @@ module wisgm_model (
 
   `include "wisgm_model_params.svh"
 
-  localparam real STEP = 0.005;  // ns
+  localparam real STEP = 0.01;  // ns
   localparam real DT = STEP * 1e-9;  // s
   localparam real PI = 3.14159265358979;
 
@@ -46,23 +46,15 @@ module wisgm_model (
   always @(posedge bias_en) bias_rise = $realtime;
 
   // TABLES OVER INPUT COMMON MODE
-  function automatic real table_at(input int which, input real common_mode);
-    real position, fraction, low, high;
-    int index;
-    position = common_mode / TABLE_STEP;
-    if (position < 0.0) position = 0.0;
-    if (position > TABLE_POINTS - 1) position = TABLE_POINTS - 1;
-    index = $rtoi(position);
-    if (index > TABLE_POINTS - 2) index = TABLE_POINTS - 2;
-    fraction = position - index;
-    low = (which == 0) ? table_gm(index) : table_steering(index);
-    high = (which == 0) ? table_gm(index + 1) : table_steering(index + 1);
-    return low + fraction * (high - low);
-  endfunction
+  real gm_points [TABLE_POINTS];
+  real steering_points [TABLE_POINTS];
 
-  function automatic real clamp(input real value, input real low, input real high);
-    return (value < low) ? low : (value > high) ? high : value;
-  endfunction
+  initial begin
+    for (int index = 0; index < TABLE_POINTS; index++) begin
+      gm_points[index] = table_gm(index);
+      steering_points[index] = table_steering(index);
+    end
+  end
 
   // STATE
   real input_diff;   // across the amplifier inputs, V
@@ -73,7 +65,8 @@ module wisgm_model (
   real output_diff;
   real output_cm;
   real source_diff, source_cm, input_cm;
-  real gm, steering, current, cm_slew, cm_target;
+  real gm, steering, current, cm_slew, cm_step, position, fraction;
+  int index;
   logic active;
 
   initial begin
@@ -108,19 +101,27 @@ module wisgm_model (
       feed_rate = 0.0;
       output_diff = source_diff;
       output_cm = source_cm;
+      out_p = src_p;
+      out_m = src_m;
     end else begin
       // NETWORK
       input_diff += (-(source_diff + output_diff) / 2.0 - input_diff) * INPUT_SHARE;
       input_cm = (source_cm + output_cm) / 2.0;
 
       // INPUT STAGE
-      gm = table_at(0, input_cm);
-      steering = table_at(1, input_cm);
+      position = input_cm / TABLE_STEP;
+      position = (position < 0.0) ? 0.0 : (position > TABLE_POINTS - 1) ? TABLE_POINTS - 1 : position;
+      index = $rtoi(position);
+      index = (index > TABLE_POINTS - 2) ? TABLE_POINTS - 2 : index;
+      fraction = position - index;
+      gm = gm_points[index] + fraction * (gm_points[index + 1] - gm_points[index]);
+      steering = steering_points[index] + fraction * (steering_points[index + 1] - steering_points[index]);
       current = steering * $tanh(gm * input_diff / steering);
 
       // MILLER INTEGRATOR
       miller_rate = (current - miller / MILLER_R) / MILLER_C;
-      miller = clamp(miller + miller_rate * DT, -DIFFERENTIAL_SWING, DIFFERENTIAL_SWING);
+      miller += miller_rate * DT;
+      miller = (miller > DIFFERENTIAL_SWING) ? DIFFERENTIAL_SWING : (miller < -DIFFERENTIAL_SWING) ? -DIFFERENTIAL_SWING : miller;
 
       // ZERO AND SECOND POLE PAIR
       core_rate += ((miller - miller_rate / ZERO_W - core) * SECOND_W - 2.0 * SECOND_DAMPING * core_rate)
@@ -137,16 +138,15 @@ module wisgm_model (
       // COMMON MODE
       // The CMFB's own large-signal current is not extracted, so the common mode moves at the
       // single-ended slew rate of the input stage.
-      cm_target = (bias_ok && cmfb_on) ? VOCM : FREE_CM;
-      cm_slew = steering / (2.0 * MILLER_C) * STEP * 1e-9;
-      output_cm += clamp(cm_target - output_cm, -cm_slew, cm_slew);
-    end
+      cm_step = (cmfb_on ? VOCM : FREE_CM) - output_cm;
+      cm_slew = steering / (2.0 * MILLER_C) * DT;
+      output_cm += (cm_step > cm_slew) ? cm_slew : (cm_step < -cm_slew) ? -cm_slew : cm_step;
 
-    out_p = clamp(output_cm + output_diff / 2.0, SWING_LOW, SWING_HIGH);
-    out_m = clamp(output_cm - output_diff / 2.0, SWING_LOW, SWING_HIGH);
-    if (!active) begin
-      out_p = src_p;
-      out_m = src_m;
+      // SWING
+      out_p = output_cm + output_diff / 2.0;
+      out_m = output_cm - output_diff / 2.0;
+      out_p = (out_p > SWING_HIGH) ? SWING_HIGH : (out_p < SWING_LOW) ? SWING_LOW : out_p;
+      out_m = (out_m > SWING_HIGH) ? SWING_HIGH : (out_m < SWING_LOW) ? SWING_LOW : out_m;
     end
   end
 

@@ -152,4 +152,5 @@ its device lists. Outside CI:
 - `doc/input_core.rst`: the drawn core, its floorplan and its sign-off
 - `doc/headroom.rst`: operating-point table at the worst corners
 - `doc/offset.rst`: offset contributions and why 3 mV is out of reach
+- `doc/model.rst`: the real-number model, where each parameter comes from, and its agreement with the transistors
 - `runs/`: the recorded sign-off run, CI time, crossings, the review's runs and the wake under mismatch
