@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import cmath
 import math
 import os
 import sys
