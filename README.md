@@ -155,4 +155,5 @@ its device lists. Outside CI:
 - `doc/sequencer_flow.rst`: the sequencer's flow settings, constraints, slack and area
 - `doc/headroom.rst`: operating-point table at the worst corners
 - `doc/offset.rst`: offset contributions and why 3 mV is out of reach
+- `doc/model.rst`: the real-number model, where each parameter comes from, and its agreement with the transistors
 - `runs/`: the recorded sign-off run, CI time, crossings, the review's runs and the wake under mismatch
