@@ -30,8 +30,9 @@ module wake_sequencer #(
 
   state_t state, state_next;
   logic [4:0] count, count_next;
-  logic [1:0] en_sync, ok_sync;
-  logic en_seen, ok_seen;
+  logic [1:0] en_sync;
+  logic [2:0] ok_sync;
+  logic en_seen, ok_seen, ok_fell;
   logic late, late_next;
 
   // SYNCHRONISERS
@@ -41,12 +42,13 @@ module wake_sequencer #(
       ok_sync <= '0;
     end else begin
       en_sync <= {en_sync[0], en};
-      ok_sync <= {ok_sync[0], bias_ok};
+      ok_sync <= {ok_sync[1:0], bias_ok};
     end
   end
 
   assign en_seen = en_sync[1];
   assign ok_seen = ok_sync[1];
+  assign ok_fell = ok_sync[2] && !ok_sync[1];
 
   // NEXT STATE
   always_comb begin
@@ -63,10 +65,12 @@ module wake_sequencer #(
 
       // From a steady supply bias_ok arrives within the bias count. Later than LATE_CYCLES it
       // means vdd is still coming up and sits near the trip, below 3.0 V, where the outputs
-      // settle slower than READY_CYCLES, so ready then waits RAMP_READY_CYCLES.
+      // settle slower than READY_CYCLES, so ready then waits RAMP_READY_CYCLES. A bias_ok that
+      // falls before the count is out returns to power-down as in the later states, so that the
+      // bias restarts and the full count runs again.
       BIAS: begin
         if (!ok_seen && count >= 5'(LATE_CYCLES - 1)) late_next = 1'b1;
-        if (!en_seen) begin
+        if (!en_seen || ok_fell) begin
           state_next = OFF;
         end else if (ok_seen && count >= 5'(BIAS_CYCLES - 1)) begin
           state_next = CMFB;
