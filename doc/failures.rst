@@ -391,3 +391,15 @@ P cascodes short of the 100 mV margin at ff_hot, top of the input range
   above, gave them 79 mV but took the UGF at ss_hot to 39.7 MHz against 40 (``ol``, extracted core). A wider class-AB PMOS (above)
   broke DC gain and THD. A cascode gate bias whose drop is the fold source's saturation voltage
   plus a fixed step, rather than a multiple of it, would be needed.
+
+bias_ok lost in the bias step left the bias running
+  The sequencer bench drops bias_ok at every cycle of the wake-up. In the bias step a bias_ok that
+  the sequencer had seen and then lost left bias_en high, and the sequencer released the CMFB as soon
+  as bias_ok came back, with no new count, while in every later step a fall returns it to
+  power-down. The bench listed five misses, one for each cycle of the bias step. bias_ok's
+  synchroniser now has a third stage, and a fall seen in the bias step returns the sequencer to
+  power-down as well, so that the bias restarts and the count runs in full. The whole-circuit
+  benches that run the sequencer (wake, wake_source_cm, supply_order and ramp at every corner,
+  supply_ramp at ss_cold and ff_hot, ``signoff sim signoff/wisgm.toml BENCH --corner CORNER``,
+  extracted core) print the same figures with either version, so their bias_ok never falls in the
+  bias step.
