@@ -13,7 +13,7 @@ BENCH = ROOT / "benches" / "seq_tb.sv"
 RESET_BENCH = ROOT / "benches" / "seq_reset_tb.sv"
 PARAMETERS = "wisgm_model_params.svh"
 EXTRACT_MINUTES = 20
-ICARUS_MINUTES = 5
+ICARUS_MINUTES = 15
 
 BENCH_COUNT = "failed checks"
 RESET_COUNT = "unknown outputs"

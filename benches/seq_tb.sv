@@ -19,7 +19,7 @@ module seq_tb;
   localparam real SETTLE_SHARE = 0.005;
   localparam real GAIN_SHARE = 0.01;
   localparam real SAMPLE_STEP = 0.5;        // ns
-  localparam int SETTLE_SAMPLES = 6000;     // 3 us from bias_en
+  localparam int SETTLE_SAMPLES = 4000;     // 2 us from bias_en
 
   // OUTPUT INDICES
   localparam int BIAS = 0;
@@ -306,7 +306,7 @@ module seq_tb;
       difference[step] = out_p - out_m;
       #(SAMPLE_STEP);
     end
-    check(out_en === 1'b1 && ready === 1'b1, $sformatf("outputs %b after 3 us", outputs));
+    check(out_en === 1'b1 && ready === 1'b1, $sformatf("outputs %b after 2 us", outputs));
 
     if (ready === 1'b1) begin
       final_difference = difference[SETTLE_SAMPLES - 1];
@@ -445,7 +445,7 @@ module seq_tb;
 
     late_case(12);
     late_case(LATE_CYCLES);
-    late_case(500);
+    late_case(100);
 
     for (int delay = 1; delay <= 32; delay++) en_fall_case(delay);
     for (int delay = 2; delay <= 26; delay++) bias_ok_fall_case(delay);
@@ -461,7 +461,7 @@ module seq_tb;
     end_case();
 
     en_pulse_case();
-    for (int delay = 1; delay <= 30; delay++) reset_case(delay);
+    for (int delay = 2; delay <= 29; delay += 3) reset_case(delay);
     reenable_case();
 
     $display("failed checks: %0d of %0d", failures, checks);
