@@ -58,8 +58,9 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
      - ready rose 4 cycles after out_en, before the output had settled.
      - Medium
      - out_en to ready 8 cycles, bias_en to cmfb_en 9 cycles (``rtl/wake_sequencer.sv``).
-     - Project row ``ready_margin`` (wake.ready_margin_ns of 0 or more) at every corner. The
-       sequencer-bench assertion is not built yet (pending ``sequencer_bench``).
+     - Project row ``ready_margin`` (wake.ready_margin_ns of 0 or more) at every corner, and the
+       ``seq`` bench, which checks in Icarus that the model's differential output is within 0.5% of
+       its final value whenever ready is high (row ``sequencer_bench``).
    * - DR6
      - The bias could not charge its gate lines within 150 ns at ss_cold.
      - Medium
@@ -76,7 +77,9 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
        the cascode gate lines were far from their working points at out_en and the outputs ran to
        the rails; with the cascode gate boost in ``xschem/summing.sch`` ready now follows the
        settled output by 56.0 ns there and by 93.2 ns at ff_hot (``signoff sim signoff/wisgm.toml
-       supply_ramp --corner ss_cold|ff_hot --at ramp_time=1e-7``, extracted core).
+       supply_ramp --corner ss_cold|ff_hot --at ramp_time=1e-7``, extracted core). The ``seq``
+       bench drives bias_ok 12.5, 16.5 and 100.5 cycles after bias_en and drops it at every cycle
+       of the wake-up (row ``sequencer_bench``).
    * - DR8
      - A positive common-mode loop through the input stage in the N-P transitions; a CM loop broken
        only at the CMFB output hides it.

@@ -115,7 +115,9 @@ The sequencer (`en`, `clk` at 50 MHz, `rst_n`, `ready`) releases bias_en, waits 
 least 9 cycles, releases cmfb_en, then out_en 4 cycles later, and raises ready 8 cycles after out_en.
 When bias_ok comes more than 16 cycles after bias_en, as on a supply ramp with en high, ready waits
 20 cycles after out_en, because the amplifier then runs near the bias_ok trip, below 3.0 V, and
-settles more slowly.
+settles more slowly. When en falls, out_en, cmfb_en and bias_en drop on successive cycles and ready
+clears with out_en. A fall of bias_ok at any step returns the sequencer to power-down in the same
+order, and with en still high it starts again from the bias step.
 
 ## Set-up and use
 
