@@ -10,7 +10,7 @@ module seq_tb;
   localparam int READY_CYCLES = 8;
   localparam int LATE_CYCLES = 16;
   localparam int RAMP_READY_CYCLES = 20;
-  localparam int SYNC_CYCLES = 3;           // an input change set at a falling edge shows this many edges later
+  localparam int SYNC_CYCLES = 3;           // input set at a falling edge to output
   localparam int WAKE_LIMIT = 40;           // cycles to cmfb_en with the model's own bias_ok
   localparam int DROP_WINDOW = 14;
 
@@ -62,7 +62,6 @@ module seq_tb;
   int cycle = 0;
   int rise_cycle[OUTPUTS];
   realtime rise_time[OUTPUTS];
-  realtime fall_time[OUTPUTS];
   int ok_rise_cycle;
   realtime ok_rise_time, ok_fall_time;
 
@@ -75,7 +74,6 @@ module seq_tb;
         rise_cycle[index] = cycle;
         rise_time[index] = $realtime;
       end
-      always @(negedge outputs[index]) fall_time[index] = $realtime;
     end
   endgenerate
 
@@ -203,13 +201,14 @@ module seq_tb;
           $sformatf("out_en %0d cycles after cmfb_en", rise_cycle[OUTPUT] - rise_cycle[CMFB]));
 
     bias_ok_cycles = (ok_rise_time - rise_time[BIAS]) / PERIOD;
-    if (ready_cycles == 0) ready_cycles = bias_ok_cycles > LATE_CYCLES ? RAMP_READY_CYCLES : READY_CYCLES;
+    if (ready_cycles == 0)
+      ready_cycles = bias_ok_cycles > LATE_CYCLES ? RAMP_READY_CYCLES : READY_CYCLES;
     await(READY, 1'b1, RAMP_READY_CYCLES + 2, reached);
     check(reached, "ready never rose");
     if (!reached) return;
     check(rise_cycle[READY] - rise_cycle[OUTPUT] == ready_cycles,
-          $sformatf("ready %0d cycles after out_en, bias_ok %0.1f cycles after bias_en", rise_cycle[READY]
-                    - rise_cycle[OUTPUT], bias_ok_cycles));
+          $sformatf("ready %0d cycles after out_en, bias_ok %0.1f cycles after bias_en",
+                    rise_cycle[READY] - rise_cycle[OUTPUT], bias_ok_cycles));
   endtask
 
   // DROPS
@@ -265,7 +264,8 @@ module seq_tb;
 
     for (int step = off + 1; off != 0 && step <= DROP_WINDOW; step++) begin
       if (restart)
-        check(trace[step][READY:CMFB] == '0, $sformatf("outputs %b after power-down with bias_ok low", trace[step]));
+        check(trace[step][READY:CMFB] == '0,
+              $sformatf("outputs %b after power-down with bias_ok low", trace[step]));
       else
         check(trace[step] == '0, $sformatf("outputs %b after power-down with en low", trace[step]));
     end
@@ -286,7 +286,8 @@ module seq_tb;
     forced_ok = 1'b1;
     follow_wake(READY_CYCLES);
     check(rise_cycle[CMFB] - rise_cycle[BIAS] == BIAS_CYCLES,
-          $sformatf("cmfb_en %0d cycles after bias_en with bias_ok at once", rise_cycle[CMFB] - rise_cycle[BIAS]));
+          $sformatf("cmfb_en %0d cycles after bias_en with bias_ok at once",
+                    rise_cycle[CMFB] - rise_cycle[BIAS]));
     power_down();
     end_case();
   endtask
@@ -362,6 +363,7 @@ module seq_tb;
 
     // en is still high, so the sequence must start again once bias_ok returns
     await(BIAS, 1'b1, 2, reached);
+    check(reached, "bias_en not raised again with en high");
     forced_ok = 1'b1;
     if (reached) follow_wake(0);
     power_down();
@@ -369,7 +371,6 @@ module seq_tb;
   endtask
 
   task automatic en_pulse_case();
-    bit reached;
     begin_case("en pulse of one cycle");
     @(negedge clk);
     en = 1'b1;
@@ -386,7 +387,7 @@ module seq_tb;
 
   // rst_n falls off the clock edge, 3 ns after a falling one, and must clear every output at once.
   task automatic reset_case(input int delay);
-    int rises;
+    bit reached;
     begin_case($sformatf("rst_n %0d cycles after en", delay));
     @(negedge clk);
     en = 1'b1;
@@ -400,18 +401,14 @@ module seq_tb;
     #3 rst_n = 1'b1;
     @(negedge clk);
     check(outputs === '0, $sformatf("outputs %b one cycle after reset", outputs));
-    begin
-      bit reached;
-      await(BIAS, 1'b1, SYNC_CYCLES, reached);
-      check(reached, "bias_en not raised within 3 cycles of reset with en high");
-      if (reached) follow_wake(READY_CYCLES);
-    end
+    await(BIAS, 1'b1, SYNC_CYCLES, reached);
+    check(reached, "bias_en not raised within 3 cycles of reset with en high");
+    if (reached) follow_wake(READY_CYCLES);
     power_down();
     end_case();
   endtask
 
   task automatic reenable_case();
-    bit reached;
     begin_case("three power-down and re-enable cycles");
     for (int round = 1; round <= 3; round++) begin
       raise_en();
@@ -420,7 +417,8 @@ module seq_tb;
       en = 1'b0;
       record_drop();
       check_drop(1'b0);
-      check(trace[DROP_WINDOW] === '0, $sformatf("round %0d: outputs %b after en fell", round, trace[DROP_WINDOW]));
+      check(trace[DROP_WINDOW] === '0,
+            $sformatf("round %0d: outputs %b after en fell", round, trace[DROP_WINDOW]));
     end
     power_down();
     end_case();
