@@ -46,9 +46,10 @@ def listed(text):
 
 # RUNS
 
-def run(command, folder, minutes, what):
+def run(command, folder, minutes, what, start=None):
+    """Runs command from start (folder when not given) and keeps its output in folder."""
     try:
-        done = subprocess.run([str(part) for part in command], cwd=folder, stdout=subprocess.PIPE,
+        done = subprocess.run([str(part) for part in command], cwd=start or folder, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=minutes * 60)
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{what} ran past {minutes} minutes") from error
@@ -78,7 +79,7 @@ def main():
     # MODEL PARAMETERS
     model_folder = folder / "model"
     model_folder.mkdir(parents=True, exist_ok=True)
-    run([sys.executable, EXTRACT, model_folder], ROOT, EXTRACT_MINUTES, "model extraction")
+    run([sys.executable, EXTRACT, model_folder], folder, EXTRACT_MINUTES, "model extraction", start=ROOT)
     if not (model_folder / PARAMETERS).is_file():
         raise BenchError(f"model extraction wrote no {PARAMETERS}")
 
