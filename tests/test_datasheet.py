@@ -1,0 +1,73 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import datasheet  # noqa: E402
+
+HEADER = "row,where,value,unit,netlist\n"
+
+
+def write(tmp_path, text, name="values.csv"):
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_values_by_row(tmp_path):
+    path = write(tmp_path, HEADER + "ugf,tt,56.7,MHz,schematic\nugf,ss_hot,41.7,MHz,schematic\n")
+    assert datasheet.read_values(path)["ugf"] == [("tt", 56.7, "MHz", "schematic"),
+                                                  ("ss_hot", 41.7, "MHz", "schematic")]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    HEADER,
+    HEADER + "ugf,tt,fast,MHz,schematic\n",
+    HEADER + "ugf,tt,nan,MHz,schematic\n",
+    "name,where,value\nugf,tt,1\n",
+])
+def test_bad_values_fail(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(write(tmp_path, text))
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(str(tmp_path / "absent.csv"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_follows_the_limit(order):
+    entries = [("tt", 56.7, "MHz", "s"), ("ss_hot", 41.7, "MHz", "s")][::order]
+    assert datasheet.pick_worst({"min": 40}, entries)[0] == "ss_hot"
+    assert datasheet.pick_worst({"max": 100}, entries)[0] == "tt"
+
+
+def test_typical_takes_the_worst_tt_entry():
+    entries = [("tt source_share=0", 356.0, "ns", "s"), ("tt source_share=1", 399.0, "ns", "s"),
+               ("ss_hot source_share=1", 422.0, "ns", "s")]
+    assert datasheet.typical({"max": 500}, entries)[1] == 399.0
+    assert datasheet.typical({"max": 500}, entries[2:]) is None
+
+
+def test_limit_and_status():
+    spec = {"name": "ugf", "min": 40, "unit": "MHz"}
+    assert datasheet.limit_text(spec) == "at least 40 MHz"
+    assert datasheet.status(spec, 41.7) == "met"
+    assert datasheet.status(spec, 39.9) == "missed"
+    assert datasheet.status(dict(spec, stretch=True), 39.9) == "open (stretch)"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.limit_text({"name": "bare"})
+
+
+def test_table_needs_its_markers(tmp_path):
+    path = write(tmp_path, "Datasheet\n=========\n\nno markers\n", "datasheet.rst")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.replace_table(path, "table\n", "note")
+    path = write(tmp_path, f"Head\n\n{datasheet.TABLE_START}\nold\n{datasheet.TABLE_END}\ntail\n",
+                 "marked.rst")
+    datasheet.replace_table(path, "new table\n", "note")
+    text = open(path).read()
+    assert "new table" in text and "old" not in text and text.endswith("tail\n")
