@@ -5,7 +5,7 @@ CONFIG := signoff/wisgm.toml
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom review-runs offset-contributions clean
+.PHONY: all netlists layout layout-image extract sim wake signoff test unit crossings headroom review-runs offset-contributions datasheet clean
 .SECONDARY:
 
 all: netlists
@@ -101,6 +101,18 @@ headroom: netlists
 OFFSET_FLAGS ?=
 offset-contributions: netlists layout
 	python3 tools/offset_contributions.py --out build/offset $(OFFSET_FLAGS)
+
+# DATASHEET
+# Outside CI: the figure table and plots of doc/datasheet.rst from the sign-off run left in
+# build/signoff, named by RUN, and gm_ratio on the schematic core at every corner. Needs matplotlib.
+DATASHEET_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+datasheet: netlists
+	@test -n "$(RUN)" || { echo "name the sign-off run in build/signoff: make datasheet RUN=..."; exit 1; }
+	@test -f build/signoff/wisgm/spec/values.csv || { echo "no sign-off run in build/signoff"; exit 1; }
+	$(foreach corner,$(DATASHEET_CORNERS),signoff sim $(CONFIG) gm --schematic --corner $(corner) \
+	  --out build/datasheet/gm/$(corner) &&) true
+	python3 tools/datasheet.py --run $(RUN) --schematic build/datasheet/gm \
+	  --schematic-run "$(RUN) schematic gm"
 
 # SEQUENCER FOR D_COSIM
 build/sim/wake_sequencer: rtl/wake_sequencer.sv
