@@ -353,3 +353,56 @@ trimming what is left. The findings and what became of each:
        slowed the common-mode loop to 22 degrees, and units split off onto a slow path railed the
        outputs at wake-up (see the design failures).
      - ``doc/offset.rst`` and ``offset`` at tt.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults`` that sign-off applies to a copy of the project,
+rebuilds and runs against the row it names. The core's two faults are in ``signoff/core.toml`` and
+the other two in ``signoff/wisgm.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row that must fail
+   * - P pair left at the N pair's width (``p_pair_width.patch``)
+     - ``core_gm_ratio``
+   * - Crossed finger in the drawn core (``core_crossed_finger.patch``)
+     - LVS of ``input_stage``
+   * - P-side Miller capacitor CCT on vss in place of the fold node ft (``miller_node.patch``)
+     - ``phase_margin``
+   * - out_en-to-ready count cut from 8 to 4 cycles (``sequencer_count.patch``)
+     - ``sequencer_bench``
+
+With CCT on vss the P output device loses its cascoded Miller path and CCT only loads the output,
+so the loop runs faster and with less margin. The figures below are from one run of each bench at
+tt on commit dcbdfd3, without the fault and with the patch applied to a clone
+(``signoff sim signoff/wisgm.toml loop|model --corner tt``, extracted core). The model takes the
+move from its block simulation of the open loop and follows the transistors, so the fault leaves
+``model_agreement`` met and fails ``phase_margin``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the fault
+     - With the fault
+   * - Phase margin, gain-one loop (transistors)
+     - 68.5 deg
+     - 45.4 deg
+   * - Model unity-gain frequency
+     - 59.0 MHz
+     - 90.6 MHz
+   * - Model slew rate
+     - 272 V/us
+     - 417 V/us
+   * - Step settling to 0.5%, model
+     - 18.57 ns
+     - 28.99 ns
+   * - Step settling to 0.5%, transistors
+     - 18.54 ns
+     - 28.76 ns
+
+At ff_cold, the corner of the lowest margin, the fault takes the phase margin from 64.9 to 38.3 deg
+(``signoff sim signoff/wisgm.toml loop --corner ff_cold`` on a copy with the patch).
