@@ -71,3 +71,33 @@ def test_table_needs_its_markers(tmp_path):
     datasheet.replace_table(path, "new table\n", "note")
     text = open(path).read()
     assert "new table" in text and "old" not in text and text.endswith("tail\n")
+
+
+PARAMETERS = """localparam int TABLE_POINTS = 3;
+localparam real TABLE_STEP = 5.000000e-01;  // V
+function automatic real table_gm(input int index);  // S
+  case (index)
+    0: return 2.0e-04;
+    1: return 2.5e-04;
+    2: return 2.2e-04;
+    default: return 2.2e-04;
+  endcase
+endfunction
+"""
+
+
+def test_gm_table_from_the_model_parameters(tmp_path):
+    path = write(tmp_path, PARAMETERS, "parameters.svh")
+    table = datasheet.read_gm_table(path)
+    assert [cm for cm, _ in table] == [0.0, 0.5, 1.0]
+    assert [round(gm, 6) for _, gm in table] == [200.0, 250.0, 220.0]
+
+
+@pytest.mark.parametrize("text", [
+    PARAMETERS.replace("TABLE_STEP", "TABLE_PITCH"),
+    PARAMETERS.replace("    1: return 2.5e-04;\n", ""),
+    "",
+])
+def test_bad_gm_table_fails(tmp_path, text):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_gm_table(write(tmp_path, text, "parameters.svh"))

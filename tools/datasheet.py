@@ -228,9 +228,21 @@ def ugf_against_cm(path):
 
 
 def read_gm_table(path):
-    """Input-stage gm against input common mode, columns cm and gm_us."""
-    columns = read_table(path, ["cm", "gm_us"])
-    return list(zip(columns["cm"], columns["gm_us"]))
+    """Input-stage gm in uS against input common mode, from the model's parameter file."""
+    try:
+        with open(path) as source:
+            text = source.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    step = re.search(r"localparam real TABLE_STEP = ([-+.0-9eE]+);", text)
+    function = re.search(r"function automatic real table_gm\(.*?endfunction", text, re.S)
+    if not step or not function:
+        raise DatasheetError(f"{path}: no TABLE_STEP or table_gm")
+    entries = sorted((int(index), float(value)) for index, value in
+                     re.findall(r"^\s*(\d+): return ([-+.0-9eE]+);", function.group(0), re.M))
+    if len(entries) < 2 or [index for index, _ in entries] != list(range(len(entries))):
+        raise DatasheetError(f"{path}: table_gm is not a whole table")
+    return [(index * float(step.group(1)), value * 1e6) for index, value in entries]
 
 
 def plot_gm_ugf(spec_folder, gm_file, label, out):
@@ -242,7 +254,7 @@ def plot_gm_ugf(spec_folder, gm_file, label, out):
                     color=COLOURS[corner], label=corner)
     for corner, folder in corner_folders(spec_folder, "model").items():
         points = read_gm_table(os.path.join(folder, gm_file))
-        top.plot([p[0] for p in points], [p[1] for p in points], "-",
+        top.plot([p[0] for p in points], [p[1] for p in points], "o-", ms=3,
                  color=COLOURS[corner], label=corner)
     top.set_ylabel("input-stage gm (uS)")
     top.set_title(f"gm (model bench's block run) and UGF (ol bench), {label}", fontsize=9)
@@ -340,7 +352,8 @@ def main():
     parser.add_argument("--run", required=True, help="name of the sign-off run")
     parser.add_argument("--schematic", help="folder of the schematic gm runs, one per corner")
     parser.add_argument("--schematic-run", help="name of the schematic gm runs")
-    parser.add_argument("--gm-file", default="gm_table.dat", help="gm record in the model bench's folders")
+    parser.add_argument("--gm-file", default="wisgm_model_params.svh",
+                        help="parameter file in the model bench's folders")
     parser.add_argument("--datasheet", default="doc/datasheet.rst")
     parser.add_argument("--plots", default="doc/plots")
     args = parser.parse_args()
