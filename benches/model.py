@@ -73,16 +73,25 @@ def settle_error_pct(model, transistor):
     return 100 * abs(model - transistor) / transistor
 
 
-def wake_settling(columns, end):
-    """Model wake-up: en rising to the output within TOLERANCE of its level at end."""
+def wake_settling(columns, end, enable="en"):
+    """Model wake-up: enable rising to the output within TOLERANCE of its level at end."""
     time = columns["time"]
     chosen = [index for index, stamp in enumerate(time) if stamp <= end]
     time = [time[index] for index in chosen]
     vd = [columns["vd"][index] for index in chosen]
-    en = [columns["en"][index] for index in chosen]
-    start = crossing(time, en, 0.5, rising=True)
+    start = crossing(time, [columns[enable][index] for index in chosen], 0.5, rising=True)
     final = mean_between(time, vd, end - LEVEL_WINDOW, end)
     return settle_time(time, vd, start, final, TOLERANCE, hold=HOLD)
+
+
+def transistor_wake(columns, release):
+    """Transistor wake-up: the sequencer's en to out_en from the model record, then the block run's
+    release from out_en to the output within TOLERANCE."""
+    time = columns["time"]
+    if release <= 0:
+        raise MeasurementError(f"release time {release:g} s must be positive")
+    start = crossing(time, columns["en"], 0.5, rising=True)
+    return crossing(time, columns["out_en"], 0.5, rising=True, after=start) - start + release
 
 
 # TRANSISTOR STEP
@@ -163,7 +172,7 @@ def model_run(folder):
     for name in ("gm_ratio", "ugf_mhz", "slew_v_per_us", "second_pole_mhz", "swing_v"):
         if name not in figures:
             raise MeasurementError(f"the model testbench printed no {name}")
-    columns = read_table(folder / "model.dat", ["time", "vd", "srcd", "en", "ready"])
+    columns = read_table(folder / "model.dat", ["time", "vd", "srcd", "en", "out_en", "ready"])
     return figures, columns
 
 
@@ -174,10 +183,12 @@ def main():
     except (MeasurementError, KeyError) as error:
         sys.exit(f"model: {error}")
     try:
-        amplifier, bias = extract.extract(folder, environment)
+        amplifier, bias, release = extract.extract(folder, environment)
         figures, columns = model_run(folder)
         model_settle = step_settling(columns, *MODEL_STEP)
         wake = wake_settling(columns, MODEL_RETURN)
+        model_release = wake_settling(columns, MODEL_RETURN, enable="out_en")
+        wake_transistors = transistor_wake(columns, release["settle_s"])
         transistor_settle = transistor_step(folder, environment)
         error = settle_error_pct(model_settle, transistor_settle)
     except MeasurementError as failure:
@@ -185,10 +196,16 @@ def main():
     print(f"parameters: gm at vocm {amplifier['gm'][len(amplifier['gm']) // 2] * 1e6:.1f} uS, "
           f"Miller capacitance {amplifier['miller_f'] * 1e12:.3f} pF, second pole "
           f"{amplifier['second_pole_hz'] / 1e6:.1f} MHz, zero {amplifier['zero_hz'] / 1e6:.1f} MHz, input capacitance {amplifier['input_f'] * 1e12:.3f} pF, "
-          f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns")
+          f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns, release delay {release['delay_s'] * 1e9:.1f} ns, "
+          f"edge {release['slew_v_per_s'] * 1e-6:.0f} V/us, overshoot {release['overshoot_share'] * 100:.0f}% of the step, "
+          f"kick {release['kick_share'] * 100:.2f}% of the output {release['kick_s'] * 1e9:.1f} ns after release")
     results = dict(figures)
     results.update({
         "wake_ns": wake * 1e9,
+        "transistor_wake_ns": wake_transistors * 1e9,
+        "wake_error_pct": settle_error_pct(wake, wake_transistors),
+        "release_ns": model_release * 1e9,
+        "transistor_release_ns": release["settle_s"] * 1e9,
         "model_settle_ns": model_settle * 1e9,
         "transistor_settle_ns": transistor_settle * 1e9,
         "settle_error_pct": error,

@@ -33,7 +33,7 @@ module model_tb;
   );
 
   // CLOCK, RESET AND WAKE REQUEST
-  initial #10 forever #10 clk = ~clk;
+  initial forever #10 clk = ~clk;  // rising at 10 ns and every 20 ns, as in the wake bench
   initial #5 rst_n = 1'b1;
   initial #(EN_TIME) en = 1'b1;
 
@@ -54,11 +54,11 @@ module model_tb;
   // RECORD
   initial begin
     record = $fopen("model.dat", "w");
-    $fwrite(record, "time vd srcd en ready\n");
+    $fwrite(record, "time vd srcd en out_en ready\n");
     while ($realtime < END_TIME) begin
       #(RECORD_STEP);
-      $fwrite(record, "%.6e %.9e %.9e %0d %0d\n", $realtime * 1e-9, out_p - out_m, src_p - src_m,
-              en, ready === 1'b1);
+      $fwrite(record, "%.6e %.9e %.9e %0d %0d %0d\n", $realtime * 1e-9, out_p - out_m, src_p - src_m,
+              en, out_en === 1'b1, ready === 1'b1);
     end
     $fclose(record);
 

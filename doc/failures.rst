@@ -433,3 +433,19 @@ bias_ok lost in the bias step left the bias running
   supply_ramp at ss_cold and ff_hot, ``signoff sim signoff/wisgm.toml BENCH --corner CORNER``,
   extracted core) print the same figures with either version, so their bias_ok never falls in the
   bias step.
+
+Model released its outputs about 65 ns early
+  The model started its loop from the held outputs as soon as ``out_en`` passed its shifter, and
+  settled about 20 ns later at tt. On transistors the output stage drives only about 12 ns after
+  ``out_en``, its first edge overshoots by three quarters of the step, and the end of the cascode
+  gate boost kicks the outputs out of the 0.5% band once more about 86 ns after ``out_en``. The
+  model woke in 320 ns from ``en`` against 398 ns in the wake bench at tt, so the sequencer bench's
+  check of the output at ``ready`` passed with half the out_en-to-ready count. The extraction now
+  runs the release in a block simulation and takes the delay, edge slope, overshoot and kick from
+  it, and the model carries them (``doc/model.rst``). The model wakes within 0.2% of the
+  transistors at every corner.
+
+Model testbench clock half a period from the wake bench
+  The model testbench's clock first rose at 20 ns, so ``en`` at 40 ns met a clock edge, where the
+  wake bench's clock rises at 10 ns and ``en`` falls between edges. The model's ``out_en`` then came
+  about 10 ns earlier than the wake bench's. The clock now rises at 10 ns.

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from ac import read_blocks, unwrapped_phase  # noqa: E402
 from circuit import read_rows, run_ngspice  # noqa: E402
-from settle import MeasurementError  # noqa: E402
+from settle import MeasurementError, crossing, read_table, settle_time  # noqa: E402
 
 PARAMETER_FILE = "wisgm_model_params.svh"
 TABLE_STEPS = 12            # input common-mode grid, 0 V to VDD
@@ -20,6 +20,12 @@ INTEGRATOR_HZ = 1e6         # Miller capacitance read here, far above the first 
 FIT_BAND = (5e6, 3e8)       # Hz, around the gain-one loop's crossing and closed-loop bandwidth
 OUTPUT_BAND = (1e6, 1e9)    # Hz
 NGSPICE_MINUTES = 5
+RELEASE_TIME = 10e-9        # out_en raised at the kit buffer's input
+RELEASE_END = 300e-9        # past the cascode gate boost's timer at every corner
+TOLERANCE = 0.005           # settled within 0.5% of final
+LEVEL_WINDOW = 20e-9        # averaging window for the final level
+HOLD = 20e-9                # the output must stay in its band this long before the record ends
+QUIET = 10e-9               # the release is over once the output stays in its band this long
 
 
 # BLOCK DECKS
@@ -172,6 +178,41 @@ meas tran t_ok when v(bias_ok)=$&logic_half rise=1
 let shifter_ns = (t_shifted - t_input) * 1e9
 let ok_ns = (t_ok - t_input) * 1e9
 echo "delays $&shifter_ns $&ok_ns"
+.endc
+.end
+"""
+
+
+def release_deck(header, netlist):
+    """Whole circuit in its network with bias and CMFB settled, out_en raised through its kit buffer."""
+    return f"""wisgm release of the outputs for the model
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/spice/wisgm.spice"
+.include "{ROOT}/benches/common/fixtures.spice"
+
+* SUPPLIES AND SOURCE, 0.5 V DIFFERENTIAL
+vdd vdd 0 {{vdd}}
+vccd vccd 0 {{vccd}}
+vocm vocm 0 {{vdd/2}}
+vsrcp srcp 0 {{vdd/2+0.25}}
+vsrcm srcm 0 {{vdd/2-0.25}}
+
+* AMPLIFIER IN ITS NETWORK, BIAS AND CMFB ON FROM THE OPERATING POINT
+vout_in out_in 0 pwl(0 0 {RELEASE_TIME * 1e9:g}n 0 {RELEASE_TIME * 1e9 + 0.2:g}n {{vccd}})
+xdrivers vccd vccd out_in bias_en cmfb_en out_en vccd 0 enable_drivers
+xdut vdd vccd 0 inp inm outp outm vocm bias_en cmfb_en out_en bias_ok wisgm
+xnet srcp srcm inp inm outp outm 0 gain_one_network
+
+.control
+set num_threads=1
+save v(outp) v(outm) v(out_in)
+tran 0.1n {RELEASE_END * 1e9:g}n 0 0.2n
+let vd = v(outp) - v(outm)
+let out_en = v(out_in)
+set wr_singlescale
+set wr_vecnames
+wrdata release.dat vd out_en
 .endc
 .end
 """
@@ -345,6 +386,92 @@ def amplifier_figures(text, folder, vdd):
     return figures
 
 
+def mean_over(time, values, start, stop):
+    chosen = [value for stamp, value in zip(time, values) if start <= stamp <= stop]
+    if len(chosen) < 2:
+        raise MeasurementError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return sum(chosen) / len(chosen)
+
+
+def release_figures(columns, vccd):
+    """Release of the outputs from the block run: delay, edge, overshoot, settling and the late kick.
+
+    Times run from out_en at the kit buffer's input. The edge starts where the tangent at its
+    steepest point leaves the held level. The kick is the largest excursion once the output has
+    stayed in its band for QUIET, and it decays to 1/e of its size in the kick time constant.
+    """
+    time, vd = columns["time"], columns["vd"]
+    enable = crossing(time, columns["out_en"], vccd / 2, rising=True)
+    if enable > time[-1] - 3 * LEVEL_WINDOW:
+        raise MeasurementError("out_en rises too late in the record")
+    held = mean_over(time, vd, enable - 5e-9, enable)
+    final = mean_over(time, vd, time[-1] - LEVEL_WINDOW, time[-1])
+    step = final - held
+    if abs(step + 2 * held) > 0.2 * abs(2 * held) or held == 0:
+        raise MeasurementError(f"output moved from {held:.3f} V to {final:.3f} V, not to the inverse of its held level")
+    direction = 1.0 if step > 0 else -1.0
+
+    # EDGE
+    after = [index for index, stamp in enumerate(time) if stamp >= enable]
+    reach = next((index for index in after if direction * (vd[index] - final) >= 0), None)
+    if reach is None:
+        raise MeasurementError("output never reaches its final level")
+    steepest, slope = None, 0.0
+    for index in range(after[0] + 1, reach + 1):
+        rate = direction * (vd[index] - vd[index - 1]) / (time[index] - time[index - 1])
+        if rate > slope:
+            steepest, slope = index, rate
+    if steepest is None:
+        raise MeasurementError("output does not move toward its final level")
+    middle_time = (time[steepest] + time[steepest - 1]) / 2
+    middle_value = (vd[steepest] + vd[steepest - 1]) / 2
+    start = middle_time - direction * (middle_value - held) / slope
+    if start < enable:
+        raise MeasurementError("output moves before out_en")
+
+    # OVERSHOOT
+    back = next((index for index in range(reach, len(time)) if direction * (vd[index] - final) < 0), len(time))
+    peak = max(direction * (value - final) for value in vd[reach:back])
+
+    # SETTLING
+    settle = settle_time(time, vd, enable, final, TOLERANCE, hold=HOLD)
+
+    # LATE KICK
+    band = TOLERANCE * abs(final)
+    quiet = None
+    for index in range(reach, len(time)):
+        if abs(vd[index] - final) > band:
+            quiet = None
+        elif quiet is None:
+            quiet = index
+        elif time[index] - time[quiet] >= QUIET:
+            break
+    else:
+        raise MeasurementError(f"output never stays within 0.5% for {QUIET * 1e9:g} ns")
+    late = [index for index in range(quiet, len(time)) if time[index] <= time[-1] - LEVEL_WINDOW]
+    if not late:
+        raise MeasurementError("no record left after the release to look for a kick")
+    kick = max(late, key=lambda index: abs(vd[index] - final))
+    size = vd[kick] - final
+    last = max(index for index in range(kick, len(time)) if abs(vd[index] - final) >= abs(size) / math.e)
+    if last + 1 < len(time):
+        before, now = abs(vd[last] - final), abs(vd[last + 1] - final)
+        share = (before - abs(size) / math.e) / (before - now) if before != now else 0.0
+        decay = time[last] + share * (time[last + 1] - time[last]) - time[kick]
+    else:
+        decay = time[last] - time[kick]
+    decay = max(decay, time[min(kick + 1, len(time) - 1)] - time[kick])
+    return {
+        "delay_s": start - enable,
+        "slew_v_per_s": slope,
+        "overshoot_share": peak / abs(step),
+        "settle_s": settle,
+        "kick_s": time[kick] - enable,
+        "kick_share": size / final,
+        "kick_tau_s": decay,
+    }
+
+
 def bias_figures(text):
     shifter_ns, ok_ns = single_row(text, "delays", 2)
     if not 0 < shifter_ns < ok_ns:
@@ -362,7 +489,7 @@ def table_function(name, values, unit):
     return lines
 
 
-def parameter_text(environment, amplifier, bias):
+def parameter_text(environment, amplifier, bias, release):
     vdd = environment["vdd"]
     lines = [
         f"// {environment['corner']}, vdd {vdd:g} V, vccd {environment['vccd']:g} V, {environment['temp']} C, "
@@ -401,6 +528,14 @@ def parameter_text(environment, amplifier, bias):
         "// WAKE-UP",
         f"localparam real SHIFTER_DELAY = {bias['shifter_s'] * 1e9:.6g};  // ns, kit buffer and level shifter",
         f"localparam real BIAS_DELAY = {bias['bias_s'] * 1e9:.6g};  // ns, bias_en to bias_ok",
+        "",
+        "// RELEASE, FROM out_en ON THE vccd SIDE",
+        f"localparam real RELEASE_DELAY = {release['delay_s'] * 1e9:.6g};  // ns, to the start of the edge",
+        f"localparam real RELEASE_SLEW = {release['slew_v_per_s']:.6e};  // V/s, differential",
+        f"localparam real RELEASE_OVERSHOOT = {release['overshoot_share']:.6e};  // share of the step",
+        f"localparam real KICK_TIME = {release['kick_s'] * 1e9:.6g};  // ns, end of the cascode gate boost",
+        f"localparam real KICK_SHARE = {release['kick_share']:.6e};  // share of the output",
+        f"localparam real KICK_TAU = {release['kick_tau_s'] * 1e9:.6g};  // ns",
     ]
     return "\n".join(lines) + "\n"
 
@@ -422,7 +557,7 @@ def environment_from(variables):
 
 def extract(folder, environment):
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("open_loop.dat", "output_impedance.dat", PARAMETER_FILE):
+    for name in ("open_loop.dat", "output_impedance.dat", "release.dat", PARAMETER_FILE):
         (folder / name).unlink(missing_ok=True)
     vdd = environment["vdd"]
 
@@ -437,8 +572,14 @@ def extract(folder, environment):
     deck.write_text(bias_deck(environment["header"], environment["netlist"]))
     bias = bias_figures(run_ngspice(folder, deck, NGSPICE_MINUTES))
 
-    (folder / PARAMETER_FILE).write_text(parameter_text(environment, amplifier, bias))
-    return amplifier, bias
+    deck = folder / "model_release.sp"
+    deck.write_text(release_deck(environment["header"], environment["netlist"]))
+    run_ngspice(folder, deck, NGSPICE_MINUTES)
+    columns = read_table(folder / "release.dat", ["time", "vd", "out_en"])
+    release = release_figures(columns, environment["vccd"])
+
+    (folder / PARAMETER_FILE).write_text(parameter_text(environment, amplifier, bias, release))
+    return amplifier, bias, release
 
 
 def main():
@@ -446,13 +587,13 @@ def main():
         sys.exit("usage: extract.py DIR")
     try:
         environment = environment_from(os.environ)
-        amplifier, bias = extract(Path(sys.argv[1]).resolve(), environment)
+        amplifier, bias, release = extract(Path(sys.argv[1]).resolve(), environment)
     except MeasurementError as error:
         sys.exit(f"extract: {error}")
     middle = len(amplifier["gm"]) // 2
     print(f"gm at vocm {amplifier['gm'][middle] * 1e6:.1f} uS, Miller capacitance {amplifier['miller_f'] * 1e12:.3f} pF, "
           f"zero {amplifier['zero_hz'] / 1e6:.1f} MHz, pole pair {amplifier['second_pole_hz'] / 1e6:.1f} MHz, "
-          f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns")
+          f"bias_ok after {bias['bias_s'] * 1e9:.1f} ns, release settled after {release['settle_s'] * 1e9:.1f} ns")
 
 
 if __name__ == "__main__":

@@ -26,13 +26,17 @@ module wisgm_model (
   localparam real SECOND_W = 2.0 * PI * SECOND_POLE_HZ;
   localparam real OUTPUT_W = 2.0 * PI * OUTPUT_POLE_HZ;
   localparam real DIFFERENTIAL_SWING = SWING_HIGH - SWING_LOW;
+  localparam real EDGE_STEP = RELEASE_SLEW * DT;  // V per model step
+  localparam real KICK_SHRINK = $exp(-STEP / KICK_TAU);
 
   // ENABLES THROUGH THE LEVEL SHIFTERS
   logic bias_on, cmfb_on, out_on;
 
   assign #(SHIFTER_DELAY) bias_on = (bias_en === 1'b1);
   assign #(SHIFTER_DELAY) cmfb_on = (cmfb_en === 1'b1);
-  assign #(SHIFTER_DELAY) out_on = (out_en === 1'b1);
+  // The output shifter drives every out_en switch and is slower than the bias shifter, so its
+  // delay is left inside RELEASE_DELAY, which is measured from the vccd-side out_en.
+  assign out_on = (out_en === 1'b1);
 
   // BIAS
   // bias_ok needs the bias_en high for the whole simulated delay and falls with it.
@@ -69,6 +73,12 @@ module wisgm_model (
   int index;
   logic active;
 
+  // RELEASE STATE
+  realtime release_start;  // out_en with bias_ok
+  real edge_target;        // overshoot of the first edge, V
+  real kick;               // late disturbance outside the loop, V
+  logic on_edge, kick_due;
+
   initial begin
     input_diff = 0.0;
     miller = 0.0;
@@ -81,6 +91,11 @@ module wisgm_model (
     output_cm = 0.0;
     out_p = 0.0;
     out_m = 0.0;
+    release_start = 0.0;
+    edge_target = 0.0;
+    kick = 0.0;
+    on_edge = 1'b1;
+    kick_due = 1'b1;
   end
 
   always begin
@@ -91,6 +106,13 @@ module wisgm_model (
     source_cm = (src_p + src_m) / 2.0;
 
     if (!active) begin
+      release_start = $realtime;
+      on_edge = 1'b1;
+      kick_due = 1'b1;
+      kick = 0.0;
+    end
+
+    if (!active || $realtime - release_start < RELEASE_DELAY) begin
       // High-impedance outputs follow the source through the network.
       input_diff = -source_diff;
       miller = source_diff;
@@ -103,6 +125,25 @@ module wisgm_model (
       output_cm = source_cm;
       out_p = src_p;
       out_m = src_m;
+      edge_target = -source_diff - RELEASE_OVERSHOOT * 2.0 * source_diff;
+      edge_target = (edge_target > DIFFERENTIAL_SWING) ? DIFFERENTIAL_SWING
+                  : (edge_target < -DIFFERENTIAL_SWING) ? -DIFFERENTIAL_SWING : edge_target;
+    end else if (on_edge) begin
+      // FIRST EDGE
+      // The output stage drives the held outputs past the loop's value at its own large-signal
+      // rate, and the loop takes over from the edge's end with its integrator at that level.
+      if (output_diff - edge_target > EDGE_STEP) output_diff -= EDGE_STEP;
+      else if (edge_target - output_diff > EDGE_STEP) output_diff += EDGE_STEP;
+      else begin
+        output_diff = edge_target;
+        on_edge = 1'b0;
+      end
+      input_diff = -(source_diff + output_diff) / 2.0;
+      feed = -input_diff / NETWORK_R;
+      core = output_diff - OUTPUT_R * feed;
+      miller = core;
+      out_p = output_cm + output_diff / 2.0;
+      out_m = output_cm - output_diff / 2.0;
     end else begin
       // NETWORK
       input_diff += (-(source_diff + output_diff) / 2.0 - input_diff) * INPUT_SHARE;
@@ -142,9 +183,18 @@ module wisgm_model (
       cm_slew = steering / (2.0 * MILLER_C) * DT;
       output_cm += (cm_step > cm_slew) ? cm_slew : (cm_step < -cm_slew) ? -cm_slew : cm_step;
 
+      // LATE KICK
+      // The end of the cascode gate boost disturbs the outputs once, in proportion to the output.
+      if (kick_due && $realtime - release_start >= KICK_TIME) begin
+        kick = KICK_SHARE * output_diff;
+        kick_due = 1'b0;
+      end else begin
+        kick *= KICK_SHRINK;
+      end
+
       // SWING
-      out_p = output_cm + output_diff / 2.0;
-      out_m = output_cm - output_diff / 2.0;
+      out_p = output_cm + (output_diff + kick) / 2.0;
+      out_m = output_cm - (output_diff + kick) / 2.0;
       out_p = (out_p > SWING_HIGH) ? SWING_HIGH : (out_p < SWING_LOW) ? SWING_LOW : out_p;
       out_m = (out_m > SWING_HIGH) ? SWING_HIGH : (out_m < SWING_LOW) ? SWING_LOW : out_m;
     end

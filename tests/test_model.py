@@ -125,6 +125,115 @@ def test_wake_settles_from_en():
     assert model.wake_settling(columns, 590e-9) == pytest.approx(expected, rel=0.01)
 
 
+def test_transistor_wake_adds_the_release_to_the_model_out_en():
+    time = [index * STEP for index in range(round(600e-9 / STEP) + 1)]
+    columns = {"time": time, "en": [0.0 if stamp < 40e-9 else 1.0 for stamp in time],
+               "out_en": [0.0 if stamp < 350e-9 else 1.0 for stamp in time]}
+    assert model.transistor_wake(columns, 87e-9) == pytest.approx(310e-9 + 87e-9, rel=1e-3)
+
+
+def test_transistor_wake_without_a_release_fails():
+    time = [0.0, 1e-9, 2e-9]
+    with pytest.raises(MeasurementError, match="positive"):
+        model.transistor_wake({"time": time, "en": [0, 1, 1], "out_en": [0, 0, 1]}, 0.0)
+
+
+def test_transistor_wake_without_out_en_fails():
+    time = [index * STEP for index in range(1000)]
+    columns = {"time": time, "en": [0.0] * 10 + [1.0] * 990, "out_en": [0.0] * 1000}
+    with pytest.raises(MeasurementError, match="crossing"):
+        model.transistor_wake(columns, 80e-9)
+
+
+# RELEASE BLOCK RUN
+
+RELEASE_START = 10e-9
+RELEASE_DELAY = 12e-9
+RELEASE_SLEW = 460e6
+RELEASE_OVERSHOOT = 0.75
+RECOVERY_TAU = 4e-9
+KICK = 85e-9
+KICK_TAU = 1.7e-9
+
+
+def release_record(kick_share=-0.007, lobe_share=0.0, lobe_time=0.0, held=0.5, end=300e-9):
+    """Held output, a linear edge past the final level, an exponential return and a late kick.
+
+    lobe adds a second, shorter excursion lobe_time after the kick, so the kick picked can be checked.
+    """
+    final = -held
+    step = final - held
+    peak = final + RELEASE_OVERSHOOT * step
+    start = RELEASE_START + RELEASE_DELAY
+    edge_end = start + (held - peak) / RELEASE_SLEW if step < 0 else start + (peak - held) / RELEASE_SLEW
+    time = [index * 0.1e-9 for index in range(round(end / 0.1e-9) + 1)]
+    vd = []
+    for stamp in time:
+        if stamp < start:
+            value = held
+        elif stamp < edge_end:
+            value = held + math.copysign(RELEASE_SLEW, step) * (stamp - start)
+        else:
+            value = final + (peak - final) * math.exp(-(stamp - edge_end) / RECOVERY_TAU)
+        for moment, share in ((RELEASE_START + KICK, kick_share), (RELEASE_START + KICK + lobe_time, lobe_share)):
+            if stamp >= moment and share:
+                value += share * final * math.exp(-(stamp - moment) / KICK_TAU)
+        vd.append(value)
+    out_en = [0.0 if stamp < RELEASE_START else 1.8 for stamp in time]
+    return {"time": time, "vd": vd, "out_en": out_en}
+
+
+def test_release_returns_its_known_features():
+    figures = extract.release_figures(release_record(), 1.8)
+    assert figures["delay_s"] == pytest.approx(RELEASE_DELAY, abs=0.2e-9)
+    assert figures["slew_v_per_s"] == pytest.approx(RELEASE_SLEW, rel=0.01)
+    assert figures["overshoot_share"] == pytest.approx(RELEASE_OVERSHOOT, rel=0.01)
+    assert figures["kick_s"] == pytest.approx(KICK, abs=0.2e-9)
+    assert figures["kick_share"] == pytest.approx(-0.007, rel=0.02)
+    assert figures["kick_tau_s"] == pytest.approx(KICK_TAU, rel=0.1)
+    kick_exit = KICK + KICK_TAU * math.log(0.007 / 0.005)
+    assert figures["settle_s"] == pytest.approx(kick_exit, abs=0.3e-9)
+
+
+def test_release_of_the_opposite_source_reads_the_same():
+    figures = extract.release_figures(release_record(held=-0.5), 1.8)
+    assert figures["slew_v_per_s"] == pytest.approx(RELEASE_SLEW, rel=0.01)
+    assert figures["overshoot_share"] == pytest.approx(RELEASE_OVERSHOOT, rel=0.01)
+    assert figures["kick_share"] == pytest.approx(-0.007, rel=0.02)
+
+
+@pytest.mark.parametrize("first, second, lobe_time", [(-0.007, 0.004, 20e-9), (0.004, -0.007, -20e-9)])
+def test_largest_late_excursion_is_the_kick_in_both_orders(first, second, lobe_time):
+    figures = extract.release_figures(release_record(kick_share=first, lobe_share=second, lobe_time=lobe_time), 1.8)
+    expected = KICK if first == -0.007 else KICK + lobe_time
+    assert figures["kick_s"] == pytest.approx(expected, abs=0.2e-9)
+    assert figures["kick_share"] == pytest.approx(-0.007, rel=0.05)
+
+
+def test_release_without_out_en_fails():
+    record = release_record()
+    record["out_en"] = [0.0] * len(record["time"])
+    with pytest.raises(MeasurementError, match="crossing"):
+        extract.release_figures(record, 1.8)
+
+
+def test_release_that_does_not_invert_fails():
+    record = release_record()
+    record["vd"] = [0.5] * len(record["time"])
+    with pytest.raises(MeasurementError, match="inverse"):
+        extract.release_figures(record, 1.8)
+
+
+def test_garbled_release_record_fails(tmp_path):
+    path = tmp_path / "release.dat"
+    write_table(path, release_record())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].split()[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="fields"):
+        read_table(path, ["time", "vd", "out_en"])
+
+
 # RECORDS ON DISK
 
 def test_missing_record_fails(tmp_path):
@@ -233,8 +342,10 @@ def parameters(vdd=3.3):
                  "output_ohm": 185.0, "output_h": 90e-9, "output_pole_hz": 300e6, "output_damping": 0.6,
                  "swing_high": vdd - 0.07, "swing_low": 0.07, "free_cm": vdd - 0.06}
     bias = {"shifter_s": 1.3e-9, "bias_s": 55e-9}
+    release = {"delay_s": 12e-9, "slew_v_per_s": 460e6, "overshoot_share": 0.75, "kick_s": 86e-9,
+               "kick_share": -0.007, "kick_tau_s": 1.7e-9}
     environment = {"vdd": vdd, "vccd": 1.8, "temp": "27", "corner": "test"}
-    return extract.parameter_text(environment, amplifier, bias)
+    return extract.parameter_text(environment, amplifier, bias, release)
 
 
 def test_model_inverts_the_step_and_wakes_through_the_sequencer(tmp_path):
