@@ -149,7 +149,13 @@ Curves
 .. figure:: input_stage.png
 
    The drawn input core: the N and P pairs as common-centroid quads with dummies, their tails
-   and the zener.
+   and the zener (``make layout-image``).
 
-Each plot names the run that made it. The plots and the figure table are written by
+.. figure:: sequencer_layout.png
+   :width: 50%
+
+   The wake-up sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, 49 um by 49 um
+   (``make flow-image``).
+
+Each curve names the run that made it. The curves and the figure table are written by
 ``make datasheet RUN=<name>`` from a sign-off run left in ``build/signoff``.

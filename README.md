@@ -96,7 +96,8 @@ not built yet (model and sequencer bench), is listed with its figure and reason 
 | output_stage | `xschem/output_stage.sch` | Class-AB output pair, floating class-AB control, Miller capacitors, out_en pull-offs |
 | cmfb | `xschem/cmfb.sch` | res_high_po sense and attenuators, a two-stage differential-difference amplifier against vocm, and a degenerated pair driving the CMFB-controlled fold units |
 | wisgm | `spice/wisgm.spice` | Top level, hand-written SPICE |
-| wake_sequencer | `rtl/wake_sequencer.sv` | Releases bias, then CMFB, then the outputs, and raises ready |
+| wake_sequencer | `rtl/wake_sequencer.sv` | Releases bias, then CMFB, then the outputs, and raises ready; placed and routed by `flow/` |
+| wisgm_model | `model/wisgm_model.sv`, parameters by `model/extract.py` | Real-number model of the amplifier in its gain-one network, for Icarus |
 
 ## Ports
 
@@ -147,10 +148,12 @@ its device lists. Outside CI:
 | `make layout-image` | `doc/input_stage.png`, the drawn core |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow`, with its three figures |
 | `make flow-image` | `doc/sequencer_layout.png`, the routed sequencer |
+| `make datasheet RUN=name` | `doc/datasheet.rst` figure table and `doc/plots/`, from the sign-off run left in `build/signoff`; needs matplotlib (`python3 -m pip install matplotlib==3.9.2`) |
 
 ## Documents
 
-- `doc/design_review.rst`: the plan's review findings and what covers each
+- `doc/datasheet.rst`: every figure with its limit, source and run, with the main curves
+- `doc/design_review.rst`: the plan's review findings, the planted faults, and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
 - `signoff/pending`: every row not met yet and every part not built yet
 - `doc/input_core.rst`: the drawn core, its floorplan and its sign-off
