@@ -2,7 +2,8 @@
 import os
 import sys
 
-import klayout.lay as lay
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+from render import render  # noqa: E402
 
 # LAYERS SHOWN
 # Local interconnect and the five metals. Wells, diffusion, poly, contacts and vias are left out,
@@ -14,20 +15,7 @@ SIZE = 600
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: render.py LAYOUT.gds IMAGE.png")
-    source, image = sys.argv[1:]
-    if not os.path.isfile(source):
-        sys.exit(f"render: no {source}")
-    view = lay.LayoutView()
-    view.load_layout(source, True)
-    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-    view.max_hier()
-    for layer in view.each_layer():
-        layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(image, SIZE, SIZE)
+    render(sys.argv[1], sys.argv[2], SHOWN, SIZE, SIZE, texts=False)
 
 
 if __name__ == "__main__":
