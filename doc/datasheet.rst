@@ -154,7 +154,7 @@ Curves
 .. figure:: sequencer_layout.png
    :width: 50%
 
-   The wake-up sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, 49 um by 49 um
+   The wake-up sequencer after the stock OpenROAD flow on sky130_fd_sc_hd, 50 um by 50 um
    (``make flow-image``).
 
 Each curve names the run that made it. The curves and the figure table are written by
