@@ -282,7 +282,8 @@ them, at the crossings of its ranges. Each finding was measured on that circuit.
        and the project row ``shifter_static_current`` is pending (see the design failures).
      - ``supply_order`` at every corner (project rows ``vccd_absent_current`` and
        ``vccd_absent_enables``, the enables held low until the sequencer raises them) and
-       ``shifter`` at vdd 3.6 V at every corner (project row ``shifter_static_current``).
+       ``shifter`` at vdd 3.6 V at every corner (project row ``shifter_static_current``), and at
+       vdd 3.0 and 3.6 V with vccd falling while the input is high (``vccd_fall_disables``).
 
 Review of the summing change
 ----------------------------

@@ -337,8 +337,34 @@ Enabled level shifters draw current through the pull-off
   case where vccd falls while an enable is high. In a copy of the shifter deck at ff_hot with vdd
   3.6 V and vccd ramped to 0 over 1 us with the input high, out stayed at 3.6 V, and a bias enable
   left high that way runs the amplifier with no sequencer to stop it. The pull-off returns out to
-  0 V there, so it stays, and the project row ``shifter_static_current`` (5 nA) stays open until
-  a vdd-side detector of vccd with no static current is designed.
+  0 V there, so it stays.
+
+  The shifter bench now carries that case as a second shifter on supplies of its own, with vccd
+  ramped from its level to 0 V between 1 and 2 us while the input is high, and the project row
+  ``vccd_fall_disables`` holds its true output below 10% of vdd from 3 to 4 us at vdd 3.0 and
+  3.6 V. The present pull-off meets it at every corner, the worst being 0.0005% at ff_cold with
+  3.0 V (``signoff sim signoff/wisgm.toml shifter --corner CORNER``, schematic shifter). In a
+  scratch copy of the cell with both pull-off devices removed, out stayed at vdd and the figure
+  was 100% at every corner at both supplies.
+
+  A third change raised the pull-off's threshold instead. A diode-connected thick-oxide PMOS from
+  vdd (W 0.42, L 20, well on vdd) fed a single pull-off device (W 0.42, L 20), so the stack needs
+  about two thresholds, against 2.0 V of gate drive at most while enabled. The enabled current
+  fell to 0.33 to 1.9 nA at vdd 3.6 V (ss_hot worst, scratch copies of the ``shifter`` run deck
+  with the cell edited, schematic) and the delay at ss_cold with 3.6 V to
+  2.89 ns, but the fall case failed at every corner except ff_hot with 3.6 V. When vccd collapses
+  the kit buffer's output floats near 0.3 V instead of 0 V, which leaves M3 weakly on and the
+  stack with less drive. At ss_cold with 3.0 V the pull-off then gave about 30 nA into some
+  150 fF on outb, and out fell 13 us after vccd had reached 0 V (4.4 us at tt, 1.9 us at ff_hot).
+  Two diodes in series, or a stack with every device at W 4, L 1, cut the on-current at ss_cold
+  with 3.0 V to under 0.5 nA. A wide diode (W 4, L 1) above the same pull-off raised it to about
+  115 nA but let 11.9 nA through at ss_hot with 3.6 V, and out still took 3.8 us to fall at
+  ss_cold with 3.0 V. Across the corners no PMOS stack we tried gave more than about 20 times the
+  current at 3.0 V with the input low than at 3.6 V with the input at vccd, because the stack's
+  threshold moves by nearly as much between ss_cold and ss_hot as the 1 V that separates the two
+  gate drives. The fall case needs some 200 times. The pull-off is kept as it was, and
+  ``shifter_static_current`` (5 nA) stays open after three recorded attempts, until a vdd-side
+  detector of vccd with no static current is designed.
 
 Shifter current read while the latch settled
   The shifter bench first read its supply current 30 to 39 ns after each edge, while the
