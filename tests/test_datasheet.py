@@ -101,3 +101,25 @@ def test_gm_table_from_the_model_parameters(tmp_path):
 def test_bad_gm_table_fails(tmp_path, text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_gm_table(write(tmp_path, text, "parameters.svh"))
+
+
+def test_printed_figures(tmp_path):
+    path = write(tmp_path, "parameters: gm at vocm 241.1 uS\nugf_mhz = 59.0125\nwake_ns = 396.7\n",
+                 "command.log")
+    assert datasheet.read_printed(path) == {"ugf_mhz": 59.0125, "wake_ns": 396.7}
+
+
+def test_model_figure_missing_at_a_corner_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        names = [name for name, *_ in datasheet.MODEL_FIGURES]
+        if corner == "ss_hot":
+            names = names[1:]
+        (folder / "command.log").write_text("".join(f"{name} = 1.5\n" for name in names))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.model_rows(str(tmp_path))
+    (tmp_path / "model" / "ss_hot" / "command.log").write_text(
+        "".join(f"{name} = 2.5\n" for name, *_ in datasheet.MODEL_FIGURES))
+    lines = datasheet.model_rows(str(tmp_path))
+    assert lines[0][3:] == ["1.5", "1.5", "2.5", "1.5", "1.5"]

@@ -31,6 +31,19 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:purple",
            "ff_cold": "tab:green", "ff_hot": "tab:red"}
 TABLE_START = ".. figure table start"
 TABLE_END = ".. figure table end"
+MODEL_START = ".. model table start"
+MODEL_END = ".. model table end"
+MODEL_FIGURES = [
+    ("gm_ratio", "input-stage gm max/min over common mode", "", "model"),
+    ("ugf_mhz", "unity-gain frequency at vocm, gm over Miller capacitance", "MHz", "model"),
+    ("second_pole_mhz", "second pole of the fitted pole pair", "MHz", "model"),
+    ("slew_v_per_us", "differential slew rate, tail current over Miller capacitance", "V/us", "model"),
+    ("swing_v", "differential output swing", "V", "model"),
+    ("wake_ns", "en to output within 0.5%", "ns", "model"),
+    ("transistor_wake_ns", "en to output within 0.5%", "ns", "extracted core"),
+    ("model_settle_ns", "0.5 V differential step to 0.5%", "ns", "model"),
+    ("transistor_settle_ns", "0.5 V differential step to 0.5%", "ns", "extracted core"),
+]
 EXTRACTED_MARK = "extracted by Magic"
 LOGIC_SOURCES = {"seq": "RTL in Icarus", "flow": "routed block, OpenROAD"}
 
@@ -172,12 +185,12 @@ def figure_rows(specs, runs):
         tt_entry = typical(spec, entries)
         unit = worst[2]
         tt_text = f"{number(tt_entry[1])} {unit}".strip() if tt_entry else ""
-        where = worst[0]
+        where = "" if spec["figure"].split(".")[0] in LOGIC_SOURCES else worst[0]
         lines.append([
             title(spec),
             limit_text(spec),
             tt_text,
-            f"{number(worst[1])} {unit}, {where}".replace(" ,", ","),
+            ", ".join(part for part in (f"{number(worst[1])} {unit}".strip(), where) if part),
             source_of(spec, spec_folder, worst[3]),
             run,
             status(spec, worst[1]),
@@ -194,18 +207,57 @@ def render_table(lines, heading):
     return "\n".join(text) + "\n"
 
 
-def replace_table(path, table, note):
+def replace_table(path, table, note, start_mark=TABLE_START, end_mark=TABLE_END):
     try:
         with open(path) as source:
             text = source.read()
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from error
-    start, end = text.find(TABLE_START), text.find(TABLE_END)
+    start, end = text.find(start_mark), text.find(end_mark)
     if start < 0 or end < start:
-        raise DatasheetError(f"{path}: no '{TABLE_START}' and '{TABLE_END}' markers")
-    head = text[:start] + TABLE_START + "\n   " + note + "\n\n"
+        raise DatasheetError(f"{path}: no '{start_mark}' and '{end_mark}' markers")
+    head = text[:start] + start_mark + "\n   " + note + "\n\n"
     with open(path, "w") as target:
         target.write(head + table + "\n" + text[end:])
+
+
+# MODEL FIGURES
+def read_printed(path):
+    """Figures that a command bench printed as 'name = number'."""
+    figures = {}
+    try:
+        with open(path) as source:
+            for line in source:
+                found = re.fullmatch(r"(\w+) = ([-+.0-9eE]+|nan|inf)\s*", line)
+                if found:
+                    figures[found.group(1)] = float(found.group(2))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+    return figures
+
+
+def model_rows(spec_folder):
+    """One line per model figure, its value at each corner of the model bench."""
+    printed = {corner: read_printed(os.path.join(folder, "command.log"))
+               for corner, folder in corner_folders(spec_folder, "model").items()}
+    lines = []
+    for name, text, unit, source in MODEL_FIGURES:
+        values = []
+        for corner in CORNERS:
+            if name not in printed[corner] or not math.isfinite(printed[corner][name]):
+                raise DatasheetError(f"model bench printed no {name} at {corner}")
+            values.append(number(printed[corner][name]))
+        lines.append([f"{text} (model.{name})", unit, source] + values)
+    return lines
+
+
+def render_model_table(lines, run):
+    header = ["Figure", "Unit", "Source"] + CORNERS
+    text = [f".. list-table:: Model figures at each corner, sign-off run {run}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        for index, cell in enumerate(line):
+            text.append(("   * - " if index == 0 else "     - ") + (cell or " "))
+    return "\n".join(text) + "\n"
 
 
 # PLOTS
@@ -383,7 +435,10 @@ def main():
                 line[4] = "schematic"
         note = (f"Written by tools/datasheet.py from sign-off run {args.run}"
                 + (f" and {args.schematic_run}" if args.schematic else "") + ".")
-        replace_table(args.datasheet, render_table(lines, "Figures"), note)
+        replace_table(args.datasheet, render_table(lines, f"Figures, sign-off run {args.run}"), note)
+        replace_table(args.datasheet, render_model_table(model_rows(whole), args.run),
+                      f"Written by tools/datasheet.py from the model bench of sign-off run {args.run}.",
+                      MODEL_START, MODEL_END)
 
         os.makedirs(args.plots, exist_ok=True)
         label = f"run {args.run}, extracted core"

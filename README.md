@@ -25,65 +25,69 @@ constant-gm rail-to-rail input stage with gm-control by an electronic zener diod
 
 ## Results
 
-The table is from the sign-off run `ci-2026-12-25c` (`bash .ci/run` in a fresh clone of commit
-68ecb2a with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`. Every row
-of `signoff/wisgm.toml` is simulated in ngspice with the input core (both pairs, their tails and
-the electronic zener) from its Magic extraction, and with every other block from its schematic
-netlist with estimated wire loads. The bias and level-shifter rows use benches that hold no input
-core, so they come from the schematic alone. The core's own configuration, `signoff/core.toml`,
-adds DRC, LVS, the gm row on the extracted core and the core's two planted faults. No figure here
-comes from a model yet. The tt column is the typical corner; the worst column is the worst over
-the row's own corners and supplies. A blank tt cell marks a row stated at another corner only.
+The table is from the sign-off run `ci-2026-12-25d` (`bash .ci/run` in a fresh clone of commit
+e47df4c with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`; the datasheet
+(`doc/datasheet.rst`) lists the same figures with the row descriptions, the model's own figures and
+the main curves. Every transistor row is simulated in ngspice with the input core (both pairs, their
+tails and the electronic zener) from its Magic extraction and every other block from its schematic
+netlist with estimated wire loads (source "extracted core"). The bias and level-shifter rows use
+benches that hold no input core (source "schematic"). model_agreement compares the real-number model
+with the transistors at each corner, the sequencer rows come from its RTL in Icarus, and the flow
+rows from the routed block. The tt column is the typical corner; the worst column is the worst over
+the row's own corners and supplies, and a blank tt cell marks a row stated at another corner only.
+From model_agreement to thd the rows are the specification's model, logic and stretch rows, and from
+ready_margin on they are the project's own.
 
-| Row | Limit | tt | Worst, where | Netlist | Status |
+| Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, gain error after wake-up | at most 1% | 0.031% | 0.031%, tt | extracted core | met |
-| function, gain error after wake-up | at most 1% | 0.031% | 0.086%, ff_hot | extracted core | met |
-| settle, enable to 0.5% | at most 500 ns | 398 ns | 421 ns, ss_hot | extracted core | met |
-| gm_ratio, input stage | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
-| ugf, lowest over common mode | at least 40 MHz | 56.7 MHz | 41.7 MHz, ss_hot | extracted core | met |
-| ugf_spread, max/min over common mode | at most 1.2 | 1.092 | 1.148, ss_hot | extracted core | met |
-| phase_margin, gain-one loop | at least 55 deg | 68.5 deg | 64.9 deg, ff_cold | extracted core | met |
-| dc_gain, 0.2 V to VDD-0.2 V | at least 66 dB | 74.8 dB | 66.7 dB, ff_hot | extracted core | met |
-| pd_current, powered down | at most 1 uA |  | 0.0036 uA, ff_hot | extracted core | met |
-| supply_current, enabled | at most 1.5 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
-| cmfb_phase_margin | at least 45 deg | 53.3 deg | 49.5 deg, ff_cold | extracted core | met |
-| zener_phase_margin | at least 45 deg | 71.5 deg | 69.4 deg, ff_hot | extracted core | met |
-| bias_startup | at most 150 ns | 95 ns | 124 ns, ss_cold | schematic | met |
-| thd, 1.2 Vpp at 1 MHz (stretch) | at most -60 dBc | -86.8 dBc | -69.1 dBc, ss_cold | extracted core | met |
-| offset_sigma, 30 samples (stretch) | at most 3 mV | 11.46 mV | 11.46 mV, tt, 30 samples | extracted core | open (stretch) |
-| ready_margin (project) | at least 0 ns | 73 ns | 50 ns, ss_hot | extracted core | met |
-| shifter_high_vdd, vccd 1.60 V, vdd 3.6 V (project) | at most 5 ns |  | 2.98 ns, ss_cold vdd=3.6 | schematic | met |
-| shifter_static_current, vdd 3.6 V (project) | at most 5 nA | 123 nA | 165 nA, ss_cold vdd=3.6 | schematic | open |
-| ramp_ready, slow supply ramp (project) | at most 0 ns | 0 ns | 0 ns, tt | extracted core | met |
-| hold_output_current, out_en low (project) | at most 1 uA | 0.0000 uA | 0.0025 uA, ff_hot | extracted core | met |
-| hold_output_impedance, out_en low (project) | at least 100 kOhm | 6.6e+07 kOhm | 1.8e+06 kOhm, ff_hot | extracted core | met |
-| bias_ok_supply, vdd at bias_ok (project) | at least 2.5 V | 2.62 V | 2.57 V, ff_cold | schematic | met |
-| bias_ok_rises (project) | at least 1.44 V | 1.80 V | 1.60 V, ss_cold | schematic | met |
-| vccd_absent_enables (project) | at most 10% of vdd | 0.009% | 0.014%, ss_cold | extracted core | met |
-| vccd_absent_current (project) | at most 1 uA | 0.015 uA | 0.037 uA, ff_hot | extracted core | met |
-| supply_current_target (project) | at most 1.40 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
-| branch_ratio (project) | at most 1.5 | 1.368 | 1.443, ss_hot | extracted core | met |
-| output_cm_error, Vicm 0 V to VDD (project) | at most 25 mV | 0.45 mV | 1.78 mV, ss_cold | extracted core | met |
-| output_cm_error_low_supply, ff_hot 3.0 V (project) | at most 25 mV |  | 0.72 mV, ff_hot vdd=3.0 | extracted core | met |
-| output_cm_error_swing, full swing 1 MHz (project) | at most 25 mV | 4.4 mV | 9.0 mV, ff_hot | extracted core | met |
-| wake_rail_settle, source CM 0 V and VDD (project) | at most 500 ns | 356 ns | 422 ns, ss_hot source 1 | extracted core | met |
-| wake_rail_ready_margin (project) | at least 0 ns | 115 ns | 49 ns, ss_hot source 1 | extracted core | met |
-| supply_ramp_ready, 100 ns and 10 us ramps (project) | at most 0 ns |  | 0 ns, ss_cold 100 ns ramp | extracted core | met |
+| function_tt | at most 1 % | 0.0311 % | 0.0311 %, tt | extracted core | met |
+| function | at most 1 % | 0.0311 % | 0.0864 %, ff_hot | extracted core | met |
+| ugf_spread | at most 1.2 | 1.092 | 1.148, ss_hot | extracted core | met |
+| gm_ratio | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
+| ugf | at least 40 MHz | 56.74 MHz | 41.73 MHz, ss_hot | extracted core | met |
+| phase_margin | at least 55 deg | 68.54 deg | 64.86 deg, ff_cold | extracted core | met |
+| dc_gain | at least 66 dB | 74.79 dB | 66.74 dB, ff_hot | extracted core | met |
+| settle | at most 500 ns | 398.3 ns | 421.5 ns, ss_hot | extracted core | met |
+| pd_current | at most 1 uA |  | 0.00358 uA, ff_hot | extracted core | met |
+| supply_current | at most 1.5 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
+| cmfb_phase_margin | at least 45 deg | 53.3 deg | 49.48 deg, ff_cold | extracted core | met |
+| zener_phase_margin | at least 45 deg | 71.5 deg | 69.43 deg, ff_hot | extracted core | met |
+| bias_startup | at most 150 ns | 95.33 ns | 123.6 ns, ss_cold | schematic | met |
+| model_agreement | at most 15 % | 0.1648 % | 4.461 %, ff_hot | model against extracted core | met |
+| sequencer_bench | at most 0 | 0 | 0 | RTL in Icarus | met |
+| sequencer_reset | at most 0 | 0 | 0 | RTL in Icarus | met |
+| flow_routing | at most 0 | 0 | 0 | routed block, OpenROAD | met |
+| flow_setup_slack | at least 0 ns | 9.317 ns | 9.317 ns | routed block, OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.1062 ns | 0.1062 ns | routed block, OpenROAD | met |
+| offset_sigma (stretch) | at most 3 mV | 11.46 mV | 11.46 mV, tt, sigma of 30 samples | extracted core | open (stretch) |
+| thd (stretch) | at most -60 dBc | -86.83 dBc | -69.13 dBc, ss_cold | extracted core | met |
+| ready_margin | at least 0 ns | 72.92 ns | 49.71 ns, ss_hot | extracted core | met |
+| shifter_high_vdd | at most 5 ns |  | 2.98 ns, ss_cold vdd=3.6 | schematic | met |
+| shifter_static_current | at most 5 nA | 122.8 nA | 164.7 nA, ss_cold vdd=3.6 | schematic | open, pending |
+| vccd_fall_disables | at most 10 % | 8.38e-05 % | 0.000487 %, ff_cold vdd=3.0 | schematic | met |
+| ramp_ready | at most 0 ns | 0 ns | 0 ns, tt | extracted core | met |
+| hold_output_current | at most 1 uA | 3.7e-05 uA | 0.00253 uA, ff_hot | extracted core | met |
+| hold_output_impedance | at least 100 kOhm | 6.57e+07 kOhm | 1.75e+06 kOhm, ff_hot | extracted core | met |
+| bias_ok_supply | at least 2.5 V | 2.615 V | 2.568 V, ff_cold | schematic | met |
+| bias_ok_rises | at least 1.44 V | 1.8 V | 1.6 V, ss_cold | schematic | met |
+| vccd_absent_enables | at most 10 % | 0.00869 % | 0.01419 %, ss_cold | extracted core | met |
+| vccd_absent_current | at most 1 uA | 0.01529 uA | 0.03696 uA, ff_hot | extracted core | met |
+| supply_current_target | at most 1.4 mA | 1.379 mA | 1.379 mA, tt | extracted core | met |
+| branch_ratio | at most 1.5 | 1.368 | 1.443, ss_hot | extracted core | met |
+| output_cm_error | at most 25 mV | 0.45 mV | 1.78 mV, ss_cold | extracted core | met |
+| output_cm_error_low_supply | at most 25 mV |  | 0.72 mV, ff_hot vdd=3.0 | extracted core | met |
+| wake_rail_settle | at most 500 ns | 399.2 ns | 422.1 ns, ss_hot source_share=1 | extracted core | met |
+| wake_rail_ready_margin | at least 0 ns | 72.02 ns | 49.06 ns, ss_hot source_share=1 | extracted core | met |
+| supply_ramp_ready | at most 0 ns |  | 0 ns, ss_cold ramp_time=1e-07 | extracted core | met |
+| output_cm_error_swing | at most 25 mV | 4.442 mV | 9.039 mV, ff_hot | extracted core | met |
 | core_gm_ratio, signoff/core.toml | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
-| model_agreement | | | | | not built |
-| sequencer_bench | | | | | not built |
-| sequencer_reset | | | | | not built |
-| flow_routing, after detailed routing | at most 0 | | 0, slow and fast | routed sequencer | met in `make flow`, after the recorded run |
-| flow_setup_slack, 5% derate | at least 0 ns | | 9.336 ns, slow | routed sequencer | met in `make flow`, after the recorded run |
-| flow_hold_slack, 5% derate | at least 0 ns | | 0.105 ns, fast | routed sequencer | met in `make flow`, after the recorded run |
 
 Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The core's configuration
-ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row that is built is met at
-every corner except the project row shifter_static_current and the stretch row offset_sigma,
-which gates nothing, and every open row, with the parts
-not built yet (model and sequencer bench), is listed with its figure and reason in
-`signoff/pending`, which CI prints.
+ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row is met at every corner
+except the project row shifter_static_current, which three recorded attempts have not met, and the
+stretch row offset_sigma, which gates nothing. Both are listed with their best figures and reasons
+in `signoff/pending`, which CI prints, with two design-review items that no row gates
+(headroom_margin and wake_gain_error_mismatch). All four planted faults are caught.
 
 ## Blocks
 
@@ -155,7 +159,7 @@ its device lists. Outside CI:
 - `doc/datasheet.rst`: every figure with its limit, source and run, with the main curves
 - `doc/design_review.rst`: the plan's review findings, the planted faults, and what covers each
 - `doc/failures.rst`: design failures met on the way, with cause and fix
-- `signoff/pending`: every row not met yet and every part not built yet
+- `signoff/pending`: every row and design-review item not met yet, with its best figure and reason
 - `doc/input_core.rst`: the drawn core, its floorplan and its sign-off
 - `doc/sequencer_flow.rst`: the sequencer's flow settings, constraints, slack and area
 - `doc/headroom.rst`: operating-point table at the worst corners

@@ -1,20 +1,33 @@
 # CI time
 
-Run `ci-2026-12-25c`: `bash .ci/run` in a fresh clone of commit 68ecb2a with an empty HOME, on a
+Run `ci-2026-12-25d`: `bash .ci/run` in a fresh clone of commit e47df4c with an empty HOME, on a
 machine with 8 cores, on 2026-12-25. It builds the netlists and the drawn core, runs the tests of
-the measurement code, then `signoff run signoff/core.toml` and `signoff run signoff/wisgm.toml`.
+the measurement code, then `signoff run signoff/core.toml` and `signoff run signoff/wisgm.toml`,
+now with the model, sequencer and flow benches and the Miller and sequencer faults. The wall time
+is the whole command's; the parts are the times that signoff printed for each check. CPU time was
+not measured in this run.
 
-| Part | Wall time | CPU time |
+| Part | Wall time |
+|---|---|
+| Whole run | 11 min 36 s |
+| Core configuration: extraction, DRC, LVS and the core_gm bench (47 s of spec) | about 1 min |
+| Core configuration: its two planted faults, each rebuilt and rerun | 94 s |
+| Whole circuit's spec group (every bench at its corners, extracted core, model, seq and flow) | 6 min 50 s |
+| Whole circuit's two planted faults (loop at five corners, seq once) | 126 s |
+
+The limit in the plan is 20 minutes on 8 cores. The run before the model, sequencer and flow
+benches, `ci-2026-12-25c` on commit 68ecb2a, took 7 min 58 s (46 min 36 s of user CPU time).
+
+## Benches added with the model, sequencer and flow
+
+One run at a time on the same machine, 2026-12-25, `signoff sim signoff/wisgm.toml BENCH --corner C
+-j 1`, user time of the whole command.
+
+| Bench | CPU time | Corners in the sign-off |
 |---|---|---|
-| Whole run | 7 min 58 s | 46 min 36 s user |
-| Core configuration: extraction, DRC, LVS and the core_gm bench (57 s of spec) | about 1 min | |
-| Core configuration: its two planted faults, each rebuilt and rerun | 88 s | |
-| Whole circuit's spec group (every bench at its corners, extracted core) | 5 min 19 s | |
-
-The earlier run of the same circuit on commit 57664f6 took 7 min 38 s and gave the same figures.
-The first cut's run, `ci-2026-12-25` on commit dea0d6b, took 3 min 30 s with the schematic core,
-no core configuration and fewer benches. The limit in the plan is 20 minutes on 8 cores; the
-model, sequencer and flow benches are not built yet.
+| model | 37 s at ff_hot | every corner |
+| seq | 50 s | once, at tt |
+| flow (`make flow`, two threads) | 76 s, 71 s of wall time | once |
 
 ## Each bench at one corner
 

@@ -1,14 +1,19 @@
-# Sign-off run ci-2026-12-25c
+# Sign-off run ci-2026-12-25d
 
-Run `ci-2026-12-25c`: `bash .ci/run` in a fresh clone of commit 68ecb2a with an empty HOME, on
-2026-12-25, 8 cores. The tables below are the files `build/signoff/core/spec/table.md` and
-`build/signoff/wisgm/spec/table.md` that `signoff run signoff/core.toml` and `signoff run
+Run `ci-2026-12-25d`: `bash .ci/run` in a fresh clone of commit e47df4c with an empty HOME, on
+2026-12-25, 8 cores, 11 min 36 s. The tables below are the files `build/signoff/core/spec/table.md`
+and `build/signoff/wisgm/spec/table.md` that `signoff run signoff/core.toml` and `signoff run
 signoff/wisgm.toml` wrote in that run, copied unchanged. In both the input core is simulated from
 its Magic extraction; every other block is its schematic netlist with estimated wire loads, and
-the status column's words "on the schematic" are the tool's for such a mixed netlist. The core's
-run ended in SIGNOFF PASS, after DRC, LVS and both of its planted faults. The whole circuit's run
-ended in SIGNOFF OPEN: the rows of the model, the sequencer bench and the flow are not built yet,
-and shifter_static_current is open, all listed in `signoff/pending`.
+the status column's words "on the schematic" are the tool's for such a mixed netlist. The model
+rows compare the real-number model with that netlist, and the sequencer and flow rows come from
+the RTL in Icarus and the routed block.
+
+The core's run ended in SIGNOFF PASS, after DRC, LVS and both of its planted faults. The whole
+circuit's run ended in SIGNOFF OPEN: every row is met except the project row
+shifter_static_current, listed with its three recorded attempts in `signoff/pending`, and the
+stretch row offset_sigma, which gates nothing. Both of its planted faults (the Miller capacitor on
+vss, the short ready count) were caught.
 
 ## signoff/core.toml
 
@@ -33,17 +38,18 @@ and shifter_static_current is open, all listed in `signoff/pending`.
 | phase margin of the common-mode feedback loop, worst input common mode | at least 45 | 49.483 | deg | ff_cold | 49.483 | 57.193 | met on the schematic |
 | phase margin of the electronic zener's control loop | at least 45 | 69.434 | deg | ff_hot | 69.434 | 75.387 | met |
 | bias current within 5% of final after enable or supply ramp, worst case | at most 150 | 123.56 | ns | ss_cold | 68.592 | 123.56 | met on the schematic |
-| settling time to 0.5% of the 0.5 V differential step, model against transistors | at most 15 |  | % |  |  |  | not measured |
-| self-checking sequencer bench around the amplifier model, Icarus | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations after routing, OpenROAD flow on sky130_fd_sc_hd | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| settling time to 0.5% of the 0.5 V differential step, model against transistors | at most 15 | 4.4613 | % | ff_hot | 0.1025 | 4.4613 | met on the schematic |
+| self-checking sequencer bench around the amplifier model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| violations after routing, OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 9.3174 | ns | tt | 9.3174 | 9.3174 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1062 | ns | tt | 0.1062 | 0.1062 | met |
 | input offset sigma, untrimmed, fixed-seed mismatch | at most 3 | 11.46 | mV | tt, sigma of 30 samples | 11.46 | 11.46 | missed on the schematic (stretch) |
 | total harmonic distortion, 1.2 Vpp differential at 1 MHz, closed loop | at most -60 | -69.134 | dBc | ss_cold | -92.222 | -69.134 | met on the schematic (stretch) |
 | ready rises after the differential output has settled to 0.5% | at least 0 | 49.709 | ns | ss_hot | 49.709 | 92.588 | met on the schematic |
 | enable level shifter, both edges, vccd 1.60 V with vdd raised to 3.6 V, slow and cold | at most 5 | 2.9799 | ns | ss_cold vdd=3.6 | 2.9799 | 2.9799 | met on the schematic |
-| supply current of one enable level shifter after 2 us enabled and after 2 us disabled at vdd 3.6 V, leakage only, as the design review allows no static current once vccd is up | at most 5 | 164.63 | nA | ss_cold vdd=3.6 | 107.76 | 164.63 | missed on the schematic |
+| supply current of one enable level shifter after 2 us enabled and after 2 us disabled at vdd 3.6 V, leakage only, as the design review allows no static current once vccd is up | at most 5 | 164.68 | nA | ss_cold vdd=3.6 | 107.78 | 164.68 | missed on the schematic |
+| highest true output of an enable level shifter, as a share of vdd, 1 to 2 us after vccd has ramped from its level to 0 V over 1 us with the input high | at most 10 | 0.00048745 | % | ff_cold vdd=3.0 | 1.7138e-07 | 0.00048745 | met on the schematic |
 | time with ready high while the differential output is outside 0.5% of final, slow supply ramp with en high | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | output current with bias and CMFB on and out_en low, before and after a 0.2 V source step | at most 1 | 0.0025291 | uA | ff_hot | 2.9017e-06 | 0.0025291 | met on the schematic |
 | output impedance with bias and CMFB on and out_en low | at least 100 | 1.7518e+06 | kOhm | ff_hot | 1.7518e+06 | 1.6502e+08 | met on the schematic |
