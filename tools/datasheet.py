@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import cmath
 import csv
 import math
 import os
@@ -11,7 +10,7 @@ import tomllib
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ac import read_blocks, response, unity_crossing, unwrapped_phase  # noqa: E402
 from settle import MeasurementError, read_table  # noqa: E402
-from spectrum import last_periods  # noqa: E402
+from spectrum import harmonic_power, last_periods  # noqa: E402
 
 plt = None
 
@@ -175,8 +174,8 @@ def figure_rows(specs, runs):
     """One line per row: name, limit, tt, worst and where, source, run."""
     lines = []
     for name, spec in specs.items():
-        found = [(run, spec_folder, runs[run][1][name]) for run, spec_folder in
-                 ((run, runs[run][0]) for run in runs) if name in runs[run][1]]
+        found = [(run, spec_folder, values[name]) for run, (spec_folder, values) in runs.items()
+                 if name in values]
         if not found:
             lines.append([title(spec), limit_text(spec), "", "", "not measured", "", "not built"])
             continue
@@ -366,12 +365,7 @@ def plot_wake(spec_folder, label, out):
 
 
 def spectrum_dbc(samples, periods, harmonics):
-    count = len(samples)
-    powers = []
-    for bin_index in range(1, harmonics + 1):
-        turn = -2j * math.pi * bin_index * periods / count
-        total = sum(sample * cmath.exp(turn * index) for index, sample in enumerate(samples))
-        powers.append(abs(total) ** 2)
+    powers = [harmonic_power(samples, harmonic, periods) for harmonic in range(1, harmonics + 1)]
     if powers[0] == 0:
         raise DatasheetError("no fundamental in the spectrum record")
     return [10 * math.log10(max(power, 1e-30) / powers[0]) for power in powers]
@@ -421,18 +415,14 @@ def main():
             schematic_values = {}
             for corner in CORNERS:
                 path = os.path.join(args.schematic, corner, "spec", "values.csv")
-                for entry in read_values(path).get("gm_ratio", []):
-                    schematic_values.setdefault("gm_ratio_schematic", []).append(
-                        entry[:3] + ("schematic only",))
-            if "gm_ratio_schematic" not in schematic_values:
+                schematic_values.setdefault("gm_ratio_schematic", []).extend(
+                    read_values(path).get("gm_ratio", []))
+            if not schematic_values["gm_ratio_schematic"]:
                 raise DatasheetError(f"no gm_ratio in {args.schematic}")
             specs["gm_ratio_schematic"] = dict(specs["gm_ratio"], name="gm_ratio_schematic")
             runs[args.schematic_run or "schematic gm runs"] = (
                 os.path.join(args.schematic, "tt", "spec"), schematic_values)
         lines = figure_rows(specs, runs)
-        for line in lines:
-            if line[0].startswith("gm_ratio_schematic"):
-                line[4] = "schematic"
         note = (f"Written by tools/datasheet.py from sign-off run {args.run}"
                 + (f" and {args.schematic_run}" if args.schematic else "") + ".")
         replace_table(args.datasheet, render_table(lines, f"Figures, sign-off run {args.run}"), note)

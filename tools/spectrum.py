@@ -34,18 +34,17 @@ def last_periods(time, values, frequency, periods):
     return samples
 
 
+def harmonic_power(samples, harmonic, periods):
+    """Power of one harmonic in a record of whole periods."""
+    # a window of whole periods puts the harmonic on bin harmonic * periods
+    turn = -2j * math.pi * harmonic * periods / len(samples)
+    return abs(sum(sample * cmath.exp(turn * index) for index, sample in enumerate(samples))) ** 2
+
+
 def thd_dbc(time, values, frequency, periods):
     samples = last_periods(time, values, frequency, periods)
-    count = len(samples)
-
-    def power(harmonic):
-        # a window of whole periods puts the harmonic on bin harmonic * periods
-        turn = -2j * math.pi * harmonic * periods / count
-        return abs(sum(sample * cmath.exp(turn * index)
-                       for index, sample in enumerate(samples))) ** 2
-
-    fundamental = power(1)
-    distortion = sum(power(harmonic) for harmonic in HARMONICS)
+    fundamental = harmonic_power(samples, 1, periods)
+    distortion = sum(harmonic_power(samples, harmonic, periods) for harmonic in HARMONICS)
     if fundamental == 0 or distortion == 0:
         raise MeasurementError("no fundamental or no harmonics, check the record")
     return 10.0 * math.log10(distortion / fundamental)
