@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from ac import read_blocks, unwrapped_phase  # noqa: E402
 from circuit import read_rows, run_ngspice  # noqa: E402
 from settle import MeasurementError, crossing, read_table, settle_time  # noqa: E402
+from steps import mean_between  # noqa: E402
 
 PARAMETER_FILE = "wisgm_model_params.svh"
 TABLE_STEPS = 12            # input common-mode grid, 0 V to VDD
@@ -386,13 +387,6 @@ def amplifier_figures(text, folder, vdd):
     return figures
 
 
-def mean_over(time, values, start, stop):
-    chosen = [value for stamp, value in zip(time, values) if start <= stamp <= stop]
-    if len(chosen) < 2:
-        raise MeasurementError(f"too few points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
-    return sum(chosen) / len(chosen)
-
-
 def release_figures(columns, vccd):
     """Release of the outputs from the block run: delay, edge, overshoot, settling and the late kick.
 
@@ -404,8 +398,8 @@ def release_figures(columns, vccd):
     enable = crossing(time, columns["out_en"], vccd / 2, rising=True)
     if enable > time[-1] - 3 * LEVEL_WINDOW:
         raise MeasurementError("out_en rises too late in the record")
-    held = mean_over(time, vd, enable - 5e-9, enable)
-    final = mean_over(time, vd, time[-1] - LEVEL_WINDOW, time[-1])
+    held = mean_between(time, vd, enable - 5e-9, enable)
+    final = mean_between(time, vd, time[-1] - LEVEL_WINDOW, time[-1])
     step = final - held
     if abs(step + 2 * held) > 0.2 * abs(2 * held) or held == 0:
         raise MeasurementError(f"output moved from {held:.3f} V to {final:.3f} V, not to the inverse of its held level")
