@@ -135,7 +135,7 @@ Two commands do the whole set-up on a fresh machine:
 
 ```
 make wake        # main job: netlists and the drawn core, then the whole circuit waking and buffering at tt
-bash .ci/run     # installs make, patch, time and pytest, then runs the test command, make test
+bash .ci/run     # installs make, patch, time, pytest and numpy, then runs the test command, make test
 ```
 
 `make test` runs the tests of the measurement code, then `signoff run signoff/core.toml` and
