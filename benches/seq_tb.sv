@@ -13,6 +13,8 @@ module seq_tb;
   localparam int SYNC_CYCLES = 3;           // input set at a falling edge to output
   localparam int WAKE_LIMIT = 40;           // cycles to cmfb_en with the model's own bias_ok
   localparam int DROP_WINDOW = 14;
+  localparam int RESTART_CYCLES = 5;        // en's last rise to bias_en, en low one cycle
+  localparam real FAST_BIAS_DELAY = 35.0;   // ns, bias_en to bias_ok at ff on transistors
 
   // AMPLIFIER
   localparam real SOURCE_DIFFERENCE = 0.5;  // V
@@ -36,11 +38,12 @@ module seq_tb;
   logic model_ok;
   logic forced = 1'b0;                      // bias_ok from the bench, not the model
   logic forced_ok = 1'b0;
+  logic dropout = 1'b0;                     // bias_ok pulled low by the bench
   logic bias_ok;
   logic [OUTPUTS-1:0] outputs;
   real vdd, src_p, src_m, out_p, out_m;
 
-  assign bias_ok = forced ? forced_ok : model_ok;
+  assign bias_ok = forced ? forced_ok : model_ok && !dropout;
   assign outputs = {ready, out_en, cmfb_en, bias_en};
 
   always #(PERIOD / 2) clk = ~clk;
@@ -83,6 +86,10 @@ module seq_tb;
   end
 
   always @(negedge bias_ok) ok_fall_time = $realtime;
+
+  int bias_rises = 0;
+
+  always @(posedge bias_en) bias_rises++;
 
   // WATCHES
   int order_breaks = 0;
@@ -385,6 +392,64 @@ module seq_tb;
     end_case();
   endtask
 
+  // RESTARTS
+  // en low for a few cycles after ready, or bias_ok lost for one cycle, brings the sequencer back
+  // through power-down with en high. bias_en is then low for a single cycle, so the bias falls and
+  // restarts while the synchroniser still holds bias_ok from before the drop. Each edge comes
+  // 0.3 ns after a rising clock edge, the latest that the synchroniser still sees a cycle later.
+  task automatic follow_restart(input int start, input int rises);
+    bit reached;
+    await(BIAS, 1'b0, 2 * RESTART_CYCLES, reached);
+    check(reached, "bias_en never fell");
+    await(BIAS, 1'b1, 2 * RESTART_CYCLES, reached);
+    check(reached, "bias_en not raised again with en high");
+    if (!reached) return;
+    check(rise_cycle[BIAS] - start <= RESTART_CYCLES,
+          $sformatf("bias_en raised again %0d cycles after the restart", rise_cycle[BIAS] - start));
+    follow_wake(READY_CYCLES);
+    check(bias_rises - rises == 1, $sformatf("bias_en rose %0d times in the restart", bias_rises - rises));
+  endtask
+
+  task automatic restart_case(input int low_cycles, input real delay);
+    real extracted = amplifier.bias_delay;
+    int start, rises;
+    begin_case($sformatf("en low for %0d cycle%s after ready, bias_ok %0.1f ns after bias_en", low_cycles,
+                        low_cycles == 1 ? "" : "s", delay));
+    amplifier.bias_delay = delay;
+    raise_en();
+    follow_wake(READY_CYCLES);
+    repeat (3) @(negedge clk);
+
+    @(posedge clk) #0.3 en = 1'b0;
+    repeat (low_cycles) @(posedge clk);
+    #0.3 en = 1'b1;
+    start = cycle;
+    rises = bias_rises;
+    follow_restart(start, rises);
+    power_down();
+    amplifier.bias_delay = extracted;
+    end_case();
+  endtask
+
+  task automatic dropout_case(input real delay);
+    real extracted = amplifier.bias_delay;
+    int start, rises;
+    begin_case($sformatf("bias_ok lost for one cycle after ready, bias_ok %0.1f ns after bias_en", delay));
+    amplifier.bias_delay = delay;
+    raise_en();
+    follow_wake(READY_CYCLES);
+    repeat (3) @(negedge clk);
+
+    @(posedge clk) #0.3 dropout = 1'b1;
+    @(posedge clk) #0.3 dropout = 1'b0;
+    start = cycle;
+    rises = bias_rises;
+    follow_restart(start, rises);
+    power_down();
+    amplifier.bias_delay = extracted;
+    end_case();
+  endtask
+
   // rst_n falls off the clock edge, 3 ns after a falling one, and must clear every output at once.
   task automatic reset_case(input int delay);
     bit reached;
@@ -461,6 +526,13 @@ module seq_tb;
     en_pulse_case();
     for (int delay = 2; delay <= 29; delay += 3) reset_case(delay);
     reenable_case();
+
+    for (int low_cycles = 1; low_cycles <= 3; low_cycles++) begin
+      restart_case(low_cycles, FAST_BIAS_DELAY);
+      restart_case(low_cycles, amplifier.bias_delay);
+    end
+    dropout_case(FAST_BIAS_DELAY);
+    dropout_case(amplifier.bias_delay);
 
     $display("failed checks: %0d of %0d", failures, checks);
     $finish;

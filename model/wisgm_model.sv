@@ -41,6 +41,7 @@ module wisgm_model (
   // BIAS
   // bias_ok needs the bias_en high for the whole simulated delay and falls with it.
   realtime bias_rise;
+  real bias_delay = BIAS_DELAY;  // ns, a testbench may set another
 
   initial begin
     bias_rise = 0.0;
@@ -100,7 +101,7 @@ module wisgm_model (
 
   always begin
     #(STEP);
-    bias_ok = bias_on && bias_en === 1'b1 && ($realtime - bias_rise >= BIAS_DELAY);
+    bias_ok = bias_on && bias_en === 1'b1 && ($realtime - bias_rise >= bias_delay);
     active = bias_ok && out_on;
     source_diff = src_p - src_m;
     source_cm = (src_p + src_m) / 2.0;

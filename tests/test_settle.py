@@ -191,3 +191,75 @@ def test_ramp_fails_without_the_supply_column(tmp_path):
     write_table(path, record)
     with pytest.raises(MeasurementError):
         settle.ramp_figures(path)
+
+
+# RESTART
+def restart_record(vd=None, ready_edges=(100e-9, 360e-9, 600e-9), en_edges=(40e-9, 300e-9, 320e-9),
+                   end=1000e-9):
+    """en and ready toggle at their edges, starting low; vd defaults to a wake from 40 ns, held at
+    zero from 360 ns and released again at 400 ns."""
+    time = [index * STEP for index in range(round(end / STEP) + 1)]
+
+    def toggled(edges):
+        return [1.8 * (sum(stamp >= edge for edge in edges) % 2) for stamp in time]
+
+    def default_vd(time):
+        wake = first_order(time, 40e-9, 5e-9, 0.0, -0.495)
+        again = first_order(time, 400e-9, 5e-9, 0.0, -0.495)
+        return [first if stamp < 360e-9 else second for stamp, first, second in zip(time, wake, again)]
+
+    return {
+        "time": time,
+        "vd": vd(time) if vd else default_vd(time),
+        "en": toggled(en_edges),
+        "ready": toggled(ready_edges),
+        "srcd": [0.5] * len(time),
+    }
+
+
+def test_restart_figures_are_timed_from_the_last_rise_of_en(tmp_path):
+    write_table(tmp_path / "restart.dat", restart_record())
+    figures = settle.restart_figures(tmp_path / "restart.dat")
+    settle_ns = 400 - 320 + 5 * SETTLE_FACTOR
+    assert figures["settle_ns"] == pytest.approx(settle_ns, rel=0.01)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, rel=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(600 - 320 - settle_ns, rel=0.01)
+
+
+def test_restart_cli_prints_figures(tmp_path):
+    write_table(tmp_path / "restart.dat", restart_record())
+    result = run_cli(tmp_path, "restart")
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["settle_ns"]) == pytest.approx(400 - 320 + 5 * SETTLE_FACTOR, rel=0.01)
+
+
+def test_restart_that_never_disturbs_the_output_settles_in_zero_time(tmp_path):
+    record = restart_record(vd=lambda time: first_order(time, 40e-9, 5e-9, 0.0, -0.5),
+                            ready_edges=(100e-9,))
+    write_table(tmp_path / "restart.dat", record)
+    figures = settle.restart_figures(tmp_path / "restart.dat")
+    assert figures["settle_ns"] == 0
+    assert figures["ready_margin_ns"] == 0
+
+
+@pytest.mark.parametrize("ready_edges, en_edges", [
+    ((100e-9, 360e-9), (40e-9, 300e-9, 320e-9)),                   # ready never returns
+    ((350e-9, 360e-9, 600e-9), (40e-9, 300e-9, 320e-9)),           # ready low when en falls
+    ((100e-9, 360e-9, 600e-9), (40e-9, 300e-9, 320e-9, 700e-9, 720e-9)),  # en falls again
+    ((100e-9, 360e-9, 600e-9), (40e-9, 300e-9)),                   # en never rises again
+])
+def test_restart_out_of_order_fails(tmp_path, ready_edges, en_edges):
+    write_table(tmp_path / "restart.dat", restart_record(ready_edges=ready_edges, en_edges=en_edges))
+    with pytest.raises(MeasurementError):
+        settle.restart_figures(tmp_path / "restart.dat")
+    assert run_cli(tmp_path, "restart").returncode != 0
+
+
+def test_restart_locked_off_reads_the_wrong_sign(tmp_path):
+    # Outputs released to the source through the network, +0.5 V against a -0.5 V gain-one value
+    def followed(time):
+        wake = first_order(time, 40e-9, 5e-9, 0.0, -0.5)
+        return [value if stamp < 360e-9 else 0.5 for stamp, value in zip(time, wake)]
+    write_table(tmp_path / "restart.dat", restart_record(vd=followed))
+    assert settle.restart_figures(tmp_path / "restart.dat")["gain_error_pct"] == pytest.approx(200, rel=0.01)

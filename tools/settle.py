@@ -145,12 +145,55 @@ def ramp_figures(path):
     }
 
 
-BENCHES = {"wake": wake_figures, "ramp": ramp_figures}
+def level_before(time, values, instant):
+    """Value at the last sample at or before instant."""
+    before = [value for stamp, value in zip(time, values) if stamp <= instant]
+    if not before:
+        raise MeasurementError(f"no sample before {instant:g} s")
+    return before[-1]
+
+
+def restart_figures(path):
+    """Figures of a wake that en restarts after ready: settle, gain error and ready margin.
+
+    en rises, falls while ready is high, and rises once more. Settling and ready are timed from that
+    last rise, and ready must be high again at the end of the record. An output that never leaves
+    the band after the last rise settles in zero time. The network inverts, so the gain error is
+    read against minus the source, and outputs that follow the source read 200%.
+    """
+    columns = read_table(path, ["time", "vd", "en", "ready", "srcd"])
+    time, en, ready = columns["time"], columns["en"], columns["ready"]
+    logic_half = max(en) / 2
+    if logic_half < 0.5:
+        raise MeasurementError("en never reaches a logic high")
+    first = crossing(time, en, logic_half, rising=True)
+    fall = crossing(time, en, logic_half, rising=False, after=first)
+    start = crossing(time, en, logic_half, rising=True, after=fall)
+    if any(level < logic_half for stamp, level in zip(time, en) if stamp > start):
+        raise MeasurementError("en falls again after its last rise")
+    if level_before(time, ready, fall) < logic_half:
+        raise MeasurementError("ready is not high when en falls")
+    if ready[-1] < logic_half:
+        raise MeasurementError("ready is not high again at the end of the record")
+
+    low = [stamp for stamp, level in zip(time, ready) if stamp >= start and level < logic_half]
+    returned = crossing(time, ready, logic_half, rising=True, after=low[-1]) if low else start
+    final = final_value(time, columns["vd"], 20e-9)
+    source = final_value(time, columns["srcd"], 20e-9)
+    settle = settle_time(time, columns["vd"], start, final, 0.005, settled_before_start=True, hold=20e-9)
+    return {
+        "settle_ns": settle * 1e9,
+        "gain_error_pct": abs(final / source + 1.0) * 100.0,
+        "ready_margin_ns": (returned - start - settle) * 1e9,
+    }
+
+
+BENCHES = {"wake": wake_figures, "ramp": ramp_figures, "restart": restart_figures}
 
 
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        sys.exit("usage: settle.py wake|ramp   (reads BENCH.dat in $SIGNOFF_DIR)")
+        sys.exit("usage: settle.py wake|ramp|restart   (reads BENCH.dat in $SIGNOFF_DIR)")
     bench = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
