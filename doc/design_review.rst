@@ -144,8 +144,8 @@ the circuit or the plan, and the bench or run that covers it. A row marked pendi
 Second review
 -------------
 
-A second reading of the plan against the specification raised the case below after the first
-circuit existed. It was run on the circuit, and the table keeps it with its fix.
+Later readings of the plan and the sequencer against the specification raised the cases below
+after the first circuit existed. Each was run on the circuit, and the table keeps it with its fix.
 
 .. list-table::
    :header-rows: 1
@@ -168,6 +168,12 @@ circuit existed. It was run on the circuit, and the table keeps it with its fix.
        (project row ``ramp_ready``, no time with ready high and the output unsettled) at every
        corner. ``ramp_ready`` was met at tt, ss_cold and ff_cold, and at ss_hot and ff_hot the output
        settled 49 and 21 ns after ready, until the longer ready count after a late bias_ok (R4).
+   * - S2
+     - en low one to three cycles after ready restarted the bias while the synchroniser held the
+       old bias_ok: lock-up at ff, 508 ns at tt.
+     - High
+     - Bias-step falls count only from fresh samples.
+     - ``seq``, and ``wake_restart`` at every corner.
 
 Review of the first cut
 -----------------------

@@ -475,3 +475,20 @@ Model testbench clock half a period from the wake bench
   The model testbench's clock first rose at 20 ns, so ``en`` at 40 ns met a clock edge, where the
   wake bench's clock rises at 10 ns and ``en`` falls between edges. The model's ``out_en`` then came
   about 10 ns earlier than the wake bench's. The clock now rises at 10 ns.
+
+Restart with en high aborted itself and locked the amplifier off at ff
+  With en low for one to three cycles after ready, or bias_ok lost for one cycle with en high, the
+  sequencer left power-down after one cycle, so bias_en was low for a single cycle. bias_ok fell
+  about 2 ns after bias_en, while the synchroniser still held its high level from before. Two cycles
+  into the bias step the edge detector read that as a fall and returned to power-down. Where bias_ok
+  returns within two clock periods of bias_en (33 to 39 ns at ff_cold and ff_hot) the pattern
+  repeated every three cycles for as long as en stayed high, and ready never returned. Elsewhere it
+  aborted once, and the wake from en's last rise took 508 ns at tt and 531 ns at ss_hot. The
+  sequencer bench only raised en again after a full power-down, and its bias_ok fall case held
+  bias_ok low until bias_en had risen again, so neither met the stale sample. A fall in the bias
+  step now counts only once both of its samples were taken with bias_en high, from the third cycle
+  on (``rtl/wake_sequencer.sv``). The sequencer bench runs the en pulses and a one-cycle bias_ok
+  dropout with the model's bias_ok at 35 ns and at the extracted delay, and the whole-circuit bench
+  ``wake_restart`` runs the en pulses at every corner (rows ``restart_settle``,
+  ``restart_ready_margin`` and ``restart_function``). The worst wake from en's last rise is now
+  471 ns, at ss_hot with en low for one cycle.

@@ -36,7 +36,8 @@ because the CMFB's own large-signal current is not extracted.
 With ``out_en`` low, or before ``bias_ok``, the outputs follow the source (``out_p = src_p``,
 ``out_m = src_m``) and the loop's state is held there. ``bias_en`` and ``cmfb_en`` are delayed by the
 kit buffer and its level shifter. ``bias_ok`` rises the simulated bias time after ``bias_en`` and
-falls with it.
+falls with it. The bias time is held in the variable ``bias_delay``, which the sequencer bench sets
+to 35 ns, near the transistors' figure at ff, for its restart cases.
 
 Release
 -------

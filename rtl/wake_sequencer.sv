@@ -18,6 +18,8 @@ module wake_sequencer #(
   output logic ready
 );
 
+  localparam int unsigned FRESH_CYCLES = 3;  // bias step cycles until ok_sync[2] was taken with bias_en high
+
   typedef enum logic [2:0] {
     OFF,
     BIAS,
@@ -68,9 +70,12 @@ module wake_sequencer #(
       // settle slower than READY_CYCLES, so ready then waits RAMP_READY_CYCLES. A bias_ok that
       // falls before the count is out returns to power-down as in the later states, so that the
       // bias restarts and the full count runs again.
+      // With en high, power-down lasts a single cycle and the synchroniser still holds bias_ok
+      // from before it, so the bias switching off reads as a fall. A fall counts only once both
+      // of its samples were taken with bias_en high.
       BIAS: begin
         if (!ok_seen && count >= 5'(LATE_CYCLES - 1)) late_next = 1'b1;
-        if (!en_seen || ok_fell) begin
+        if (!en_seen || ok_fell && count >= 5'(FRESH_CYCLES)) begin
           state_next = OFF;
         end else if (ok_seen && count >= 5'(BIAS_CYCLES - 1)) begin
           state_next = CMFB;

@@ -122,7 +122,8 @@ When bias_ok comes more than 16 cycles after bias_en, as on a supply ramp with e
 20 cycles after out_en, because the amplifier then runs near the bias_ok trip, below 3.0 V, and
 settles more slowly. When en falls, out_en, cmfb_en and bias_en drop on successive cycles and ready
 clears with out_en. A fall of bias_ok at any step returns the sequencer to power-down in the same
-order, and with en still high it starts again from the bias step.
+order, and with en still high it starts again from the bias step. en has no minimum low time, and
+a pulse of one cycle runs the same power-down and restart.
 
 ## Set-up and use
 
