@@ -105,6 +105,11 @@ bias_ok falling returns the sequencer to power-down. With out_en low the outputs
 impedance and follow the source through the network, and the whole circuit draws only leakage
 from vdd once bias_en is low.
 
+en has no minimum low time. A pulse of one cycle still runs the whole power-down, and with en
+high again the sequencer holds bias_en low for one cycle and starts again from the bias step. A
+bias_ok lost for one cycle does the same. The wake from en's last rise is longest when en was low
+for one cycle, because the power-down is still running when en returns (row ``restart_settle``).
+
 Figures
 -------
 
@@ -542,6 +547,11 @@ Curves
 .. figure:: plots/wake.png
 
    Wake-up from power-down at tt with the sequencer running and a 0.5 V differential source.
+
+.. figure:: plots/wake_restart.png
+
+   Restart after en was low for a few cycles with ready high, in the case of the longest settling
+   from en's last rise (row ``restart_settle``).
 
 .. figure:: plots/spectrum.png
 

@@ -123,3 +123,8 @@ def test_model_figure_missing_at_a_corner_fails(tmp_path):
         "".join(f"{name} = 2.5\n" for name, *_ in datasheet.MODEL_FIGURES))
     lines = datasheet.model_rows(str(tmp_path))
     assert lines[0][3:] == ["1.5", "1.5", "2.5", "1.5", "1.5"]
+
+
+def test_run_folder_from_where():
+    assert datasheet.run_folder("ss_hot low_cycles=1.0") == "ss_hot_low_cycles_1.0"
+    assert datasheet.run_folder("tt") == "tt"

@@ -345,9 +345,14 @@ def plot_open_loop(spec_folder, corner, label, out):
     plt.close(figure)
 
 
-def plot_wake(spec_folder, label, out):
+def run_folder(where):
+    """A run's folder under its bench, from the where column: 'ss_hot low_cycles=1.0' is
+    ss_hot_low_cycles_1.0."""
+    return re.sub(r"[ =]", "_", where)
+
+
+def plot_wake(path, heading, out):
     pyplot()
-    path = os.path.join(spec_folder, "wake", "tt", "wake.dat")
     columns = read_table(path, ["time", "vd", "en", "ready"])
     time_ns = [stamp * 1e9 for stamp in columns["time"]]
     figure, axis = plt.subplots(figsize=(6, 3.6))
@@ -356,7 +361,7 @@ def plot_wake(spec_folder, label, out):
     axis.plot(time_ns, columns["ready"], color="tab:red", label="ready")
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
-    axis.set_title(f"wake-up at tt, 0.5 V differential source, {label}", fontsize=9)
+    axis.set_title(heading, fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -436,7 +441,11 @@ def main():
         worst_corner = min(ugf, key=lambda entry: entry[1])[0]
         plot_gm_ugf(whole, args.gm_file, label, os.path.join(args.plots, "gm_ugf_cm.png"))
         plot_open_loop(whole, worst_corner, label, os.path.join(args.plots, "open_loop.png"))
-        plot_wake(whole, label, os.path.join(args.plots, "wake.png"))
+        plot_wake(os.path.join(whole, "wake", "tt", "wake.dat"),
+                  f"wake-up at tt, 0.5 V differential source, {label}", os.path.join(args.plots, "wake.png"))
+        restart = pick_worst(specs["restart_settle"], runs[args.run][1]["restart_settle"])[0]
+        plot_wake(os.path.join(whole, "wake_restart", run_folder(restart), "restart.dat"),
+                  f"en low after ready, {restart}, {label}", os.path.join(args.plots, "wake_restart.png"))
         plot_spectrum(whole, label, os.path.join(args.plots, "spectrum.png"))
     except (DatasheetError, MeasurementError) as error:
         sys.exit(f"datasheet.py: {error}")
