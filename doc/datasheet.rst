@@ -438,6 +438,10 @@ says what was simulated:
 
 .. figure table end
 
+pd_current and supply_current count the vdd pin alone, in the gain-one loop with the source common
+mode at vocm and zero differential input. The vccd pin and the sequencer are not counted, and with
+the input common mode near VDD the enabled current exceeds 1.5 mA.
+
 The model's own figures come from the ``model`` bench of the same run. At each corner the bench
 simulates the blocks for the model's parameters, runs the model in Icarus, and runs the same step and
 wake-up on transistors (extracted core), so each model figure is listed beside its transistor
