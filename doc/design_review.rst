@@ -361,6 +361,120 @@ trimming what is left. The findings and what became of each:
        outputs at wake-up (see the design failures).
      - ``doc/offset.rst`` and ``offset`` at tt.
 
+Review of the built specification
+----------------------------------
+
+Once every row of the specification was met in CI, the circuits, benches, model, sequencer and flow
+were reviewed again, with the benches rerun beyond their points. Three findings show a met row
+missed outside the points that its bench measures. None of these fixes is built yet, and each
+stands in ``signoff/pending`` under the key named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Supply current 1.520 mA at tt with input common mode 3.25 V (open loop, outputs at vocm),
+       against 1.379 mA at VDD/2, where ``idd`` measures.
+     - High
+     - Not built: the branch and class-AB current held constant over common mode by construction.
+     - Pending ``revision_branch_current``. ``supply_current`` is judged at VDD/2 only.
+   * - R11
+     - CMFB phase margin 44.79 deg at ff_cold with input common mode 0 V. ``cmloop`` sweeps 0.6 V
+       to VDD-0.6 V only.
+     - High
+     - Not built: the margin recovered at the rails and the sweep widened to 0 V to VDD.
+     - Pending ``revision_cmfb_rails``.
+   * - R12
+     - pd_current reads the vdd pin only. The vccd pin draws 0.049 uA at ff_hot and the sequencer
+       about 54 uA with its clock running.
+     - High
+     - The datasheet says what the figure counts. The clock gate and a bench over every pin are
+       not built.
+     - Pending ``revision_powered_down_pins``.
+   * - R13
+     - The CMFB-controlled fold units at L = 1 um give most of the offset and of the output noise.
+     - High
+     - Not built.
+     - ``offset`` at tt (stretch row ``offset_sigma``). Pending ``revision_fold_units``.
+   * - R14
+     - A slow doublet in the common-mode loop leaves the output common mode 11 to 53 mV off vocm
+       at ready with a ground-referenced source.
+     - High
+     - Not built.
+     - Pending ``revision_cm_loop_tail``.
+   * - R15
+     - High-impedance bias lines, patched by gate capacitors and the timed cascode boost, and an
+       undeglitched bias_ok.
+     - Medium
+     - Not built.
+     - ``startup``, ``wake`` and ``ramp`` at every corner. Pending ``revision_bias_lines``.
+   * - R16
+     - An edge-sensing level shifter draws almost no static current.
+     - Medium
+     - Not adopted, because it mistakes a vdd rise for a vccd fall (P2).
+     - ``shifter`` at every corner. ``shifter_static_current`` stays pending.
+   * - R17
+     - Minor items: the model's wake comparison and its label, ``tools/ac.py``'s sweep checks, the
+       sign of the wake and ramp gain errors, ideal sources in two benches, the schematic gm row
+       outside CI, the model's gm table, fold-source diode lengths, dummies in the zener row.
+     - Low
+     - The restart bench reads its gain error with its sign. The rest is not mended.
+     - Pending ``revision_minor``.
+
+Review of the revised plan
+--------------------------
+
+The revised plan for the second core, offset trim and the low-power setting was reviewed by
+working cases through it. Its fixes are in the plan and none is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A clock gate alone leaves the IP's powered-down current near 1.5 uA at ff with the clock
+       running.
+     - High
+     - Gate on the clk pin, trim word and lp held on the vdd side. Not built.
+     - Pending ``revision_powered_down_pins``.
+   * - P2
+     - The edge-sensing shifter of R16 fires on a vdd rise with vccd up.
+     - High
+     - The level-sensing shifter stays. Shifter inputs held low while bias_en is low, not built.
+     - ``shifter`` and ``supply_ramp``. Pending ``shifter_static_current`` and
+       ``revision_shifter_inputs``.
+   * - P3
+     - The trim budgets contradict each other, and one code does not hold over common mode.
+     - High
+     - Not built.
+     - Pending ``trim_dac``.
+   * - P4
+     - The low-power setting cannot keep gm constant at a quarter of the inversion level.
+     - High
+     - Not built.
+     - Pending ``low_power_setting``.
+   * - P5
+     - A copy of the tails' gate currents is wrong where a tail leaves saturation.
+     - High
+     - Not built (part of R10's fix).
+     - Pending ``revision_branch_current``.
+   * - P6
+     - The 5-bit count wraps above 31 cycles. The landed counts reach 20 at most.
+     - Medium
+     - A counter sized for the longest count comes with lp. Not built.
+     - ``seq``. Pending ``low_power_setting``.
+
 Planted faults
 --------------
 
