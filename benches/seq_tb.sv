@@ -397,7 +397,9 @@ module seq_tb;
   // through power-down with en high. bias_en is then low for a single cycle, so the bias falls and
   // restarts while the synchroniser still holds bias_ok from before the drop. Each edge comes
   // 0.3 ns after a rising clock edge, the latest that the synchroniser still sees a cycle later.
-  task automatic follow_restart(input int start, input int rises);
+  task automatic follow_restart();
+    int start = cycle;
+    int rises = bias_rises;
     bit reached;
     await(BIAS, 1'b0, 2 * RESTART_CYCLES, reached);
     check(reached, "bias_en never fell");
@@ -410,41 +412,27 @@ module seq_tb;
     check(bias_rises - rises == 1, $sformatf("bias_en rose %0d times in the restart", bias_rises - rises));
   endtask
 
-  task automatic restart_case(input int low_cycles, input real delay);
+  // en goes low for low_cycles, or with lose_ok bias_ok goes low for one cycle, after ready.
+  task automatic restart_case(input bit lose_ok, input int low_cycles, input real delay);
     real extracted = amplifier.bias_delay;
-    int start, rises;
-    begin_case($sformatf("en low for %0d cycle%s after ready, bias_ok %0.1f ns after bias_en", low_cycles,
-                        low_cycles == 1 ? "" : "s", delay));
+    if (lose_ok)
+      begin_case($sformatf("bias_ok lost for one cycle after ready, bias_ok %0.1f ns after bias_en", delay));
+    else
+      begin_case($sformatf("en low for %0d cycle%s after ready, bias_ok %0.1f ns after bias_en", low_cycles,
+                           low_cycles == 1 ? "" : "s", delay));
     amplifier.bias_delay = delay;
     raise_en();
     follow_wake(READY_CYCLES);
     repeat (3) @(negedge clk);
 
-    @(posedge clk) #0.3 en = 1'b0;
+    @(posedge clk) #0.3;
+    if (lose_ok) dropout = 1'b1;
+    else en = 1'b0;
     repeat (low_cycles) @(posedge clk);
-    #0.3 en = 1'b1;
-    start = cycle;
-    rises = bias_rises;
-    follow_restart(start, rises);
-    power_down();
-    amplifier.bias_delay = extracted;
-    end_case();
-  endtask
-
-  task automatic dropout_case(input real delay);
-    real extracted = amplifier.bias_delay;
-    int start, rises;
-    begin_case($sformatf("bias_ok lost for one cycle after ready, bias_ok %0.1f ns after bias_en", delay));
-    amplifier.bias_delay = delay;
-    raise_en();
-    follow_wake(READY_CYCLES);
-    repeat (3) @(negedge clk);
-
-    @(posedge clk) #0.3 dropout = 1'b1;
-    @(posedge clk) #0.3 dropout = 1'b0;
-    start = cycle;
-    rises = bias_rises;
-    follow_restart(start, rises);
+    #0.3;
+    dropout = 1'b0;
+    en = 1'b1;
+    follow_restart();
     power_down();
     amplifier.bias_delay = extracted;
     end_case();
@@ -528,11 +516,11 @@ module seq_tb;
     reenable_case();
 
     for (int low_cycles = 1; low_cycles <= 3; low_cycles++) begin
-      restart_case(low_cycles, FAST_BIAS_DELAY);
-      restart_case(low_cycles, amplifier.bias_delay);
+      restart_case(1'b0, low_cycles, FAST_BIAS_DELAY);
+      restart_case(1'b0, low_cycles, amplifier.bias_delay);
     end
-    dropout_case(FAST_BIAS_DELAY);
-    dropout_case(amplifier.bias_delay);
+    restart_case(1'b1, 1, FAST_BIAS_DELAY);
+    restart_case(1'b1, 1, amplifier.bias_delay);
 
     $display("failed checks: %0d of %0d", failures, checks);
     $finish;

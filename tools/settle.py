@@ -57,6 +57,14 @@ def crossing(time, values, level, rising, after=0.0):
     raise MeasurementError(f"no {direction} crossing of {level:g}")
 
 
+def logic_threshold(values, name):
+    """Half the highest level of a logic signal, which must reach a logic high."""
+    half = max(values) / 2
+    if half < 0.5:
+        raise MeasurementError(f"{name} never reaches a logic high")
+    return half
+
+
 def final_value(time, values, window):
     """Mean over the last `window` seconds of the record."""
     end = time[-1]
@@ -102,9 +110,7 @@ def wake_figures(path):
     """Figures of the wake bench from its record: settle, gain error and ready margin."""
     columns = read_table(path, ["time", "vd", "en", "ready", "srcd"])
     time = columns["time"]
-    logic_half = max(columns["en"]) / 2
-    if logic_half < 0.5:
-        raise MeasurementError("en never reaches a logic high")
+    logic_half = logic_threshold(columns["en"], "en")
     start = crossing(time, columns["en"], logic_half, rising=True)
     final = final_value(time, columns["vd"], 20e-9)
     source = final_value(time, columns["srcd"], 20e-9)
@@ -122,9 +128,7 @@ def ramp_figures(path):
     """Time that ready is high while the output is outside 0.5% of final, on a supply ramp."""
     columns = read_table(path, ["time", "vd", "ready", "srcd", "supply"])
     time, vd, ready = columns["time"], columns["vd"], columns["ready"]
-    logic_half = max(ready) / 2
-    if logic_half < 0.5:
-        raise MeasurementError("ready never reaches a logic high")
+    logic_half = logic_threshold(ready, "ready")
     rise = crossing(time, ready, logic_half, rising=True)
     final = final_value(time, vd, 200e-9)
     band = 0.005 * abs(final)
@@ -163,9 +167,7 @@ def restart_figures(path):
     """
     columns = read_table(path, ["time", "vd", "en", "ready", "srcd"])
     time, en, ready = columns["time"], columns["en"], columns["ready"]
-    logic_half = max(en) / 2
-    if logic_half < 0.5:
-        raise MeasurementError("en never reaches a logic high")
+    logic_half = logic_threshold(en, "en")
     first = crossing(time, en, logic_half, rising=True)
     fall = crossing(time, en, logic_half, rising=False, after=first)
     start = crossing(time, en, logic_half, rising=True, after=fall)

@@ -2,7 +2,7 @@
 import os
 import sys
 
-from settle import MeasurementError, crossing, read_table, wake_figures
+from settle import MeasurementError, crossing, logic_threshold, read_table, wake_figures
 
 PINS = ["pin_inp", "pin_inm", "pin_outp", "pin_outm"]
 GUARD = 5e-9    # the pins' current is judged until this long before out_en rises
@@ -18,9 +18,7 @@ def release_figures(path):
     figures = wake_figures(path)
     columns = read_table(path, ["time", "out_en", "outcm", *PINS])
     time = columns["time"]
-    logic_half = max(columns["out_en"]) / 2
-    if logic_half < 0.5:
-        raise MeasurementError("out_en never reaches a logic high")
+    logic_half = logic_threshold(columns["out_en"], "out_en")
     release = crossing(time, columns["out_en"], logic_half, rising=True)
     index = next(index for index, stamp in enumerate(time) if stamp >= release)
     held = [position for position, stamp in enumerate(time) if stamp <= release - GUARD]
