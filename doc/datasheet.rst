@@ -129,9 +129,9 @@ says what was simulated:
 - RTL in Icarus and routed block: the sequencer's testbench and its OpenROAD flow.
 
 .. figure table start
-   Written by tools/datasheet.py from sign-off run ci-2026-12-25d and ci-2026-12-25d schematic gm.
+   Written by tools/datasheet.py from sign-off run ci-2026-12-25e and ci-2026-12-25e schematic gm.
 
-.. list-table:: Figures, sign-off run ci-2026-12-25d
+.. list-table:: Figures, sign-off run ci-2026-12-25e
    :header-rows: 1
 
    * - Figure (row)
@@ -146,294 +146,315 @@ says what was simulated:
      - 0.0311 %
      - 0.0311 %, tt
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - closed-loop differential gain error after wake-up, whole circuit, every corner (function)
      - at most 1 %
      - 0.0311 %
      - 0.0864 %, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - unity-gain frequency max/min over input common mode 0 V to VDD, open loop (ugf_spread)
      - at most 1.2
      - 1.092
      - 1.148, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - input-stage gm max/min over input common mode 0 V to VDD (gm_ratio)
      - at most 1.2
      - 1.107
      - 1.156, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - open-loop unity-gain frequency, lowest over input common mode 0 V to VDD (ugf)
      - at least 40 MHz
      - 56.74 MHz
      - 41.73 MHz, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - phase margin of the gain-one loop, worst input common mode (phase_margin)
      - at least 55 deg
      - 68.54 deg
      - 64.86 deg, ff_cold
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - open-loop differential DC gain, lowest over input common mode 0.2 V to VDD-0.2 V (dc_gain)
      - at least 66 dB
      - 74.79 dB
      - 66.74 dB, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - enable to differential output within 0.5% of final, 0.5 V differential input, sequencer running (settle)
      - at most 500 ns
      - 398.3 ns
      - 421.5 ns, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - supply current powered down (pd_current)
      - at most 1 uA
      -  
      - 0.00358 uA, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - supply current enabled, from a transient (supply_current)
      - at most 1.5 mA
      - 1.379 mA
      - 1.379 mA, tt
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - phase margin of the common-mode feedback loop, worst input common mode (cmfb_phase_margin)
      - at least 45 deg
      - 53.3 deg
      - 49.48 deg, ff_cold
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - phase margin of the electronic zener's control loop (zener_phase_margin)
      - at least 45 deg
      - 71.5 deg
      - 69.43 deg, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - bias current within 5% of final after enable or supply ramp, worst case (bias_startup)
      - at most 150 ns
      - 95.33 ns
      - 123.6 ns, ss_cold
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - settling time to 0.5% of the 0.5 V differential step, model against transistors (model_agreement)
      - at most 15 %
      - 0.1648 %
      - 4.461 %, ff_hot
      - model against extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - self-checking sequencer bench around the amplifier model, Icarus (sequencer_bench)
      - at most 0
      - 0
      - 0
      - RTL in Icarus
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - outputs unknown after reset, Icarus (sequencer_reset)
      - at most 0
      - 0
      - 0
      - RTL in Icarus
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - violations after routing, OpenROAD flow on sky130_fd_sc_hd (flow_routing)
      - at most 0
      - 0
      - 0
      - routed block, OpenROAD
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - worst setup slack at the slow and fast corners, 5% derate (flow_setup_slack)
      - at least 0 ns
-     - 9.317 ns
-     - 9.317 ns
+     - 9.316 ns
+     - 9.316 ns
      - routed block, OpenROAD
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - worst hold slack at the slow and fast corners, 5% derate (flow_hold_slack)
      - at least 0 ns
-     - 0.1062 ns
-     - 0.1062 ns
+     - 0.1054 ns
+     - 0.1054 ns
      - routed block, OpenROAD
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - input offset sigma, untrimmed, fixed-seed mismatch (offset_sigma, stretch)
      - at most 3 mV
      - 11.46 mV
      - 11.46 mV, tt, sigma of 30 samples
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - open (stretch)
    * - total harmonic distortion, 1.2 Vpp differential at 1 MHz, closed loop (thd, stretch)
      - at most -60 dBc
      - -86.83 dBc
      - -69.13 dBc, ss_cold
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - ready rises after the differential output has settled to 0.5% (ready_margin)
      - at least 0 ns
      - 72.92 ns
      - 49.71 ns, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - enable level shifter, both edges, vccd 1.60 V with vdd raised to 3.6 V, slow and cold (shifter_high_vdd)
      - at most 5 ns
      -  
      - 2.98 ns, ss_cold vdd=3.6
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - supply current of one enable level shifter after 2 us enabled and after 2 us disabled at vdd 3.6 V, leakage only, as the design review allows no static current once vccd is up (shifter_static_current)
      - at most 5 nA
      - 122.8 nA
      - 164.7 nA, ss_cold vdd=3.6
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - missed
    * - highest true output of an enable level shifter, as a share of vdd, 1 to 2 us after vccd has ramped from its level to 0 V over 1 us with the input high (vccd_fall_disables)
      - at most 10 %
      - 8.38e-05 %
      - 0.000487 %, ff_cold vdd=3.0
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
+     - met
+   * - differential output within 0.5% of final after en's last rise, en low for 1, 2 and 3 clock cycles after ready, 0.5 V differential (restart_settle)
+     - at most 500 ns
+     - 448 ns
+     - 471.1 ns, ss_hot low_cycles=1
+     - extracted core
+     - ci-2026-12-25e
+     - met
+   * - ready returns after the differential output has settled to 0.5%, en low for 1, 2 and 3 clock cycles after ready (restart_ready_margin)
+     - at least 0 ns
+     - 72.9 ns
+     - 49.71 ns, ss_hot low_cycles=1
+     - extracted core
+     - ci-2026-12-25e
+     - met
+   * - closed-loop differential gain error after en low for 1, 2 and 3 clock cycles after ready (restart_function)
+     - at most 1 %
+     - 0.0311 %
+     - 0.08626 %, ff_hot low_cycles=1
+     - extracted core
+     - ci-2026-12-25e
      - met
    * - time with ready high while the differential output is outside 0.5% of final, slow supply ramp with en high (ramp_ready)
      - at most 0 ns
      - 0 ns
      - 0 ns, tt
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - output current with bias and CMFB on and out_en low, before and after a 0.2 V source step (hold_output_current)
      - at most 1 uA
      - 3.7e-05 uA
      - 0.00253 uA, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - output impedance with bias and CMFB on and out_en low (hold_output_impedance)
      - at least 100 kOhm
      - 6.57e+07 kOhm
      - 1.75e+06 kOhm, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - vdd at which bias_ok first rises, supply ramped at 3 V/ms with bias_en high; the zener stack holds about 2.3 V of thresholds and its tail a saturation voltage more (bias_ok_supply)
      - at least 2.5 V
      - 2.615 V
      - 2.568 V, ff_cold
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - bias_ok at the end of the same ramp, 0.9 of the lowest vccd (bias_ok_rises)
      - at least 1.44 V
      - 1.8 V
      - 1.6 V, ss_cold
      - schematic
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - highest vdd-side enable, as a share of vdd, with vdd up and vccd absent and then ramped, until the sequencer's reset is released (vccd_absent_enables)
      - at most 10 %
      - 0.00869 %
      - 0.01419 %, ss_cold
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - supply current with vdd up and vccd absent, held to the powered-down limit (vccd_absent_current)
      - at most 1 uA
      - 0.01529 uA
      - 0.03696 uA, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - supply current enabled at tt, held below the specification's limit to leave room for mismatch and the fixes of gain and common mode (supply_current_target)
      - at most 1.4 mA
      - 1.379 mA
      - 1.379 mA, tt
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - summing-branch current max/min over input common mode 0 V to VDD, gain-one loop, worst cascode (branch_ratio)
      - at most 1.5
      - 1.368
      - 1.443, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - output common mode against vocm, worst over input common mode 0 V to VDD, gain-one loop (output_cm_error)
      - at most 25 mV
      - 0.45 mV
      - 1.78 mV, ss_cold
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - output common mode against vocm over input common mode 0 V to VDD, gain-one loop, fast and hot at 3.0 V (output_cm_error_low_supply)
      - at most 25 mV
      -  
      - 0.72 mV, ff_hot vdd=3.0
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - differential output within 0.5% of final after en, 0.5 V differential, source common mode at 0 V and at VDD (wake_rail_settle)
      - at most 500 ns
      - 399.2 ns
      - 422.1 ns, ss_hot source_share=1
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - ready rises after the differential output has settled to 0.5%, source common mode at 0 V and at VDD (wake_rail_ready_margin)
      - at least 0 ns
      - 72.02 ns
      - 49.06 ns, ss_hot source_share=1
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - time with ready high while the differential output is outside 0.5% of final, vdd ramped from 0 V in 100 ns and in 10 us with en high (supply_ramp_ready)
      - at most 0 ns
      -  
      - 0 ns, ss_cold ramp_time=1e-07
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - output common mode against vocm, worst over three periods of full-swing 1 MHz differential output, gain-one loop (output_cm_error_swing)
      - at most 25 mV
      - 4.442 mV
      - 9.039 mV, ff_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - input-stage gm max/min over input common mode 0 V to VDD, extracted core (core_gm_ratio)
      - at most 1.2
      - 1.107
      - 1.156, ss_hot
      - extracted core
-     - ci-2026-12-25d
+     - ci-2026-12-25e
      - met
    * - input-stage gm max/min over input common mode 0 V to VDD (gm_ratio_schematic)
      - at most 1.2
      - 1.107
      - 1.156, ss_hot
      - schematic
-     - ci-2026-12-25d schematic gm
+     - ci-2026-12-25e schematic gm
      - met
 
 .. figure table end
@@ -448,9 +469,9 @@ wake-up on transistors (extracted core), so each model figure is listed beside i
 counterpart where the bench measures one. How each parameter is extracted is in the model note.
 
 .. model table start
-   Written by tools/datasheet.py from the model bench of sign-off run ci-2026-12-25d.
+   Written by tools/datasheet.py from the model bench of sign-off run ci-2026-12-25e.
 
-.. list-table:: Model figures at each corner, sign-off run ci-2026-12-25d
+.. list-table:: Model figures at each corner, sign-off run ci-2026-12-25e
    :header-rows: 1
 
    * - Figure

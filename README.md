@@ -25,8 +25,8 @@ constant-gm rail-to-rail input stage with gm-control by an electronic zener diod
 
 ## Results
 
-The table is from the sign-off run `ci-2026-12-25d` (`bash .ci/run` in a fresh clone of commit
-e47df4c with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`; the datasheet
+The table is from the sign-off run `ci-2026-12-25e` (`bash .ci/run` in a fresh clone of commit
+14d35f0 with an empty HOME, 8 cores), whose tables are copied into `runs/signoff.md`; the datasheet
 (`doc/datasheet.rst`) lists the same figures with the row descriptions, the model's own figures and
 the main curves. Every transistor row is simulated in ngspice with the input core (both pairs, their
 tails and the electronic zener) from its Magic extraction and every other block from its schematic
@@ -57,8 +57,8 @@ ready_margin on they are the project's own.
 | sequencer_bench | at most 0 | 0 | 0 | RTL in Icarus | met |
 | sequencer_reset | at most 0 | 0 | 0 | RTL in Icarus | met |
 | flow_routing | at most 0 | 0 | 0 | routed block, OpenROAD | met |
-| flow_setup_slack | at least 0 ns | 9.317 ns | 9.317 ns | routed block, OpenROAD | met |
-| flow_hold_slack | at least 0 ns | 0.1062 ns | 0.1062 ns | routed block, OpenROAD | met |
+| flow_setup_slack | at least 0 ns | 9.316 ns | 9.316 ns | routed block, OpenROAD | met |
+| flow_hold_slack | at least 0 ns | 0.1054 ns | 0.1054 ns | routed block, OpenROAD | met |
 | offset_sigma (stretch) | at most 3 mV | 11.46 mV | 11.46 mV, tt, sigma of 30 samples | extracted core | open (stretch) |
 | thd (stretch) | at most -60 dBc | -86.83 dBc | -69.13 dBc, ss_cold | extracted core | met |
 | ready_margin | at least 0 ns | 72.92 ns | 49.71 ns, ss_hot | extracted core | met |
@@ -79,6 +79,9 @@ ready_margin on they are the project's own.
 | wake_rail_settle | at most 500 ns | 399.2 ns | 422.1 ns, ss_hot source_share=1 | extracted core | met |
 | wake_rail_ready_margin | at least 0 ns | 72.02 ns | 49.06 ns, ss_hot source_share=1 | extracted core | met |
 | supply_ramp_ready | at most 0 ns |  | 0 ns, ss_cold ramp_time=1e-07 | extracted core | met |
+| restart_settle | at most 500 ns | 448 ns | 471.1 ns, ss_hot low_cycles=1 | extracted core | met |
+| restart_ready_margin | at least 0 ns | 72.9 ns | 49.71 ns, ss_hot low_cycles=1 | extracted core | met |
+| restart_function | at most 1 % | 0.0311 % | 0.08626 %, ff_hot low_cycles=1 | extracted core | met |
 | output_cm_error_swing | at most 25 mV | 4.442 mV | 9.039 mV, ff_hot | extracted core | met |
 | core_gm_ratio, signoff/core.toml | at most 1.2 | 1.107 | 1.156, ss_hot | extracted core | met |
 
@@ -86,8 +89,11 @@ Only a sign-off run whose last line reads SIGNOFF PASS is signed off. The core's
 ends in SIGNOFF PASS. The whole circuit's ends in SIGNOFF OPEN: every row is met at every corner
 except the project row shifter_static_current, which three recorded attempts have not met, and the
 stretch row offset_sigma, which gates nothing. Both are listed with their best figures and reasons
-in `signoff/pending`, which CI prints, with two design-review items that no row gates
-(headroom_margin and wake_gain_error_mismatch). All four planted faults are caught.
+in `signoff/pending`, which CI prints, with the design-review items that no row gates yet
+(headroom_margin, wake_gain_error_mismatch, and the findings of the review of the built
+specification and of the revised plan, whose fixes are not built). Two of those findings concern
+met rows that their benches judge at some common modes only: supply_current at VDD/2 and
+cmfb_phase_margin from 0.6 V to VDD-0.6 V. All four planted faults are caught.
 
 ## Blocks
 

@@ -1,22 +1,29 @@
 # CI time
 
-Run `ci-2026-12-25d`: `bash .ci/run` in a fresh clone of commit e47df4c with an empty HOME, on a
+Run `ci-2026-12-25e`: `bash .ci/run` in a fresh clone of commit 14d35f0 with an empty HOME, on a
 machine with 8 cores, on 2026-12-25. It builds the netlists and the drawn core, runs the tests of
 the measurement code, then `signoff run signoff/core.toml` and `signoff run signoff/wisgm.toml`,
-now with the model, sequencer and flow benches and the Miller and sequencer faults. The wall time
-is the whole command's; the parts are the times that signoff printed for each check. CPU time was
-not measured in this run.
+now with the restart bench `wake_restart` (15 runs) and the sequencer bench's restart cases. The
+wall time is the whole command's; the parts are the times that signoff printed for each check. CPU
+time was not measured in this run.
 
 | Part | Wall time |
 |---|---|
-| Whole run | 11 min 36 s |
-| Core configuration: extraction, DRC, LVS and the core_gm bench (47 s of spec) | about 1 min |
-| Core configuration: its two planted faults, each rebuilt and rerun | 94 s |
-| Whole circuit's spec group (every bench at its corners, extracted core, model, seq and flow) | 6 min 50 s |
-| Whole circuit's two planted faults (loop at five corners, seq once) | 126 s |
+| Whole run | 15 min 26 s |
+| Core configuration: extraction, DRC, LVS and the core_gm bench (72 s of spec) | about 1.5 min |
+| Core configuration: its two planted faults, each rebuilt and rerun | 102 s |
+| Whole circuit's spec group (every bench at its corners, extracted core, model, seq and flow) | 9 min 36 s |
+| Whole circuit's two planted faults (loop at five corners, seq once) | 146 s |
 
-The limit in the plan is 20 minutes on 8 cores. The run before the model, sequencer and flow
-benches, `ci-2026-12-25c` on commit 68ecb2a, took 7 min 58 s (46 min 36 s of user CPU time).
+The limit in the plan is 20 minutes on 8 cores. The run before the restart bench,
+`ci-2026-12-25d` on commit e47df4c, took 11 min 36 s, with 6 min 50 s in the whole circuit's spec
+group.
+
+## Restart bench
+
+One run alone on the same machine, 2026-12-25, `signoff sim signoff/wisgm.toml wake_restart
+--corner tt --at low_cycles=2`, user time of the whole command: 28 s. The sign-off runs it at every
+corner with en low for 1, 2 and 3 cycles, 15 runs.
 
 ## Benches added with the model, sequencer and flow
 

@@ -1,7 +1,7 @@
-# Sign-off run ci-2026-12-25d
+# Sign-off run ci-2026-12-25e
 
-Run `ci-2026-12-25d`: `bash .ci/run` in a fresh clone of commit e47df4c with an empty HOME, on
-2026-12-25, 8 cores, 11 min 36 s. The tables below are the files `build/signoff/core/spec/table.md`
+Run `ci-2026-12-25e`: `bash .ci/run` in a fresh clone of commit 14d35f0 with an empty HOME, on
+2026-12-25, 8 cores, 15 min 26 s. The tables below are the files `build/signoff/core/spec/table.md`
 and `build/signoff/wisgm/spec/table.md` that `signoff run signoff/core.toml` and `signoff run
 signoff/wisgm.toml` wrote in that run, copied unchanged. In both the input core is simulated from
 its Magic extraction; every other block is its schematic netlist with estimated wire loads, and
@@ -42,14 +42,17 @@ vss, the short ready count) were caught.
 | self-checking sequencer bench around the amplifier model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | violations after routing, OpenROAD flow on sky130_fd_sc_hd | at most 0 | 0 |  | tt | 0 | 0 | met |
-| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 9.3174 | ns | tt | 9.3174 | 9.3174 | met |
-| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1062 | ns | tt | 0.1062 | 0.1062 | met |
+| worst setup slack at the slow and fast corners, 5% derate | at least 0 | 9.3161 | ns | tt | 9.3161 | 9.3161 | met |
+| worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1054 | ns | tt | 0.1054 | 0.1054 | met |
 | input offset sigma, untrimmed, fixed-seed mismatch | at most 3 | 11.46 | mV | tt, sigma of 30 samples | 11.46 | 11.46 | missed on the schematic (stretch) |
 | total harmonic distortion, 1.2 Vpp differential at 1 MHz, closed loop | at most -60 | -69.134 | dBc | ss_cold | -92.222 | -69.134 | met on the schematic (stretch) |
 | ready rises after the differential output has settled to 0.5% | at least 0 | 49.709 | ns | ss_hot | 49.709 | 92.588 | met on the schematic |
 | enable level shifter, both edges, vccd 1.60 V with vdd raised to 3.6 V, slow and cold | at most 5 | 2.9799 | ns | ss_cold vdd=3.6 | 2.9799 | 2.9799 | met on the schematic |
 | supply current of one enable level shifter after 2 us enabled and after 2 us disabled at vdd 3.6 V, leakage only, as the design review allows no static current once vccd is up | at most 5 | 164.68 | nA | ss_cold vdd=3.6 | 107.78 | 164.68 | missed on the schematic |
 | highest true output of an enable level shifter, as a share of vdd, 1 to 2 us after vccd has ramped from its level to 0 V over 1 us with the input high | at most 10 | 0.00048745 | % | ff_cold vdd=3.0 | 1.7138e-07 | 0.00048745 | met on the schematic |
+| differential output within 0.5% of final after en's last rise, en low for 1, 2 and 3 clock cycles after ready, 0.5 V differential | at most 500 | 471.15 | ns | ss_hot low_cycles=1 | 388.31 | 471.15 | met on the schematic |
+| ready returns after the differential output has settled to 0.5%, en low for 1, 2 and 3 clock cycles after ready | at least 0 | 49.706 | ns | ss_hot low_cycles=1 | 49.706 | 92.56 | met on the schematic |
+| closed-loop differential gain error after en low for 1, 2 and 3 clock cycles after ready | at most 1 | 0.086256 | % | ff_hot low_cycles=1 | 0.026969 | 0.086256 | met on the schematic |
 | time with ready high while the differential output is outside 0.5% of final, slow supply ramp with en high | at most 0 | 0 | ns | tt | 0 | 0 | met on the schematic |
 | output current with bias and CMFB on and out_en low, before and after a 0.2 V source step | at most 1 | 0.0025291 | uA | ff_hot | 2.9017e-06 | 0.0025291 | met on the schematic |
 | output impedance with bias and CMFB on and out_en low | at least 100 | 1.7518e+06 | kOhm | ff_hot | 1.7518e+06 | 1.6502e+08 | met on the schematic |
