@@ -396,7 +396,7 @@ module seq_tb;
   // en low for a few cycles after ready, or bias_ok lost for one cycle, brings the sequencer back
   // through power-down with en high. bias_en is then low for a single cycle, so the bias falls and
   // restarts while the synchroniser still holds bias_ok from before the drop. Each edge comes
-  // 0.3 ns after a rising clock edge, the latest that the synchroniser still sees a cycle later.
+  // 0.3 ns after a rising clock edge, so the synchroniser takes it only at the next one.
   task automatic follow_restart();
     int start = cycle;
     int rises = bias_rises;

@@ -19,7 +19,7 @@ xdut vdd vccd 0 inp inm outp outm vocm bias_en cmfb_en out_en bias_ok wisgm
 * CLOCK AND WAKE REQUEST
 * Both pass through kit buffers. en rises at 30 ns, falls at 650 ns with ready high and rises again
 * low_cycles clock periods later (--at low_cycles=1,2,3). Each edge comes 0.3 ns after a rising
-* clock edge, the latest that the synchroniser only takes at the next one.
+* clock edge, so the synchroniser takes it only at the next one, nearly a cycle late.
 vclk clk_source 0 pulse(0 {vccd} 10n 0.2n 0.2n 9.8n 20n)
 ven en_source 0 pwl(0 0 30.3n 0 30.5n {vccd} 650.3n {vccd} 650.5n 0
 + {650.3e-9+low_cycles*20e-9} 0 {650.5e-9+low_cycles*20e-9} {vccd})
